@@ -1,0 +1,25 @@
+* Eritrip supply dip testbench
+.include $ROOT/spice/eritrip.spice
+
+* settled at 1.8 V, then 1.35 V with a 1 us edge
+vsupply supply 0 pwl(0 1.8 20u 1.8 21u 1.35 60u 1.35)
+rsupply supply vdd 10
+
+* nominal trim code 3'b100
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 vdd 1k
+
+xdut vdd 0 trim0 trim1 trim2 rst_n eritrip
+cload rst_n 0 1p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(rst_n) v(supply)
+
+* start from the settled operating point
+tran 20n 60u
+wrdata dip.dat v(supply) v(vdd) v(rst_n)
+.endc
+.end

@@ -1,0 +1,24 @@
+* Eritrip whole-monitor function testbench
+.include $ROOT/spice/eritrip.spice
+
+* power-up, 1.35 V dip, slow fall to 1.0 V held 300 us, slow rise
+vsupply supply 0 pwl(0 0 20u {vdd} 1000u {vdd} 1001u 1.35 1050u 1.35 1051u {vdd}
++ 1800u {vdd} 2200u 1.0 2500u 1.0 2900u {vdd} 3700u {vdd})
+rsupply supply vdd 10
+
+* nominal trim code 3'b100
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 vdd 1k
+
+xdut vdd 0 trim0 trim1 trim2 rst_n eritrip
+cload rst_n 0 1p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(rst_n) v(xdut.vref) v(xdut.vtap)
+tran 0.5u 3700u
+wrdata function.dat v(vdd) v(rst_n) v(xdut.vref) v(xdut.vtap)
+.endc
+.end

@@ -1,0 +1,31 @@
+* Eritrip power-on reset testbench
+.include $ROOT/spice/eritrip.spice
+
+.param ramp_time=20u
+.param t_end={ramp_time+800u}
+
+* ramp from 0 V through 10 Ohm
+vsupply supply 0 pwl(0 0 {ramp_time} {vdd} {t_end} {vdd})
+rsupply supply vdd 10
+
+* nominal trim code 3'b100
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 vdd 1k
+
+xdut vdd 0 trim0 trim1 trim2 rst_n eritrip
+cload rst_n 0 1p
+
+* stop time as a node voltage for the control script
+vend end_time 0 {t_end}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(rst_n) v(xdut.good) v(end_time)
+op
+let stop_time = v(end_time)
+tran 0.5u $&stop_time
+wrdata por.dat v(vdd) v(xdut.good) v(rst_n)
+.endc
+.end

@@ -1,0 +1,25 @@
+* Eritrip power-up to a held level testbench
+.include $ROOT/spice/eritrip.spice
+
+.param stall_level=1.40
+
+* 20 us ramp from 0 V to the held level through 10 Ohm
+vsupply supply 0 pwl(0 0 20u {stall_level} 1.2m {stall_level})
+rsupply supply vdd 10
+
+* nominal trim code 3'b100
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 vdd 1k
+
+xdut vdd 0 trim0 trim1 trim2 rst_n eritrip
+cload rst_n 0 1p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(rst_n) v(xdut.good)
+tran 0.5u 1.2m
+wrdata por_stall.dat v(vdd) v(xdut.good) v(rst_n)
+.endc
+.end

@@ -1,0 +1,25 @@
+* Eritrip quiescent current testbench
+.include $ROOT/spice/eritrip.spice
+
+* supply through 10 Ohm
+vsupply supply 0 pwl(0 0 20u {vdd})
+rsupply supply vdd 10
+
+* nominal trim code 3'b100
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 vdd 1k
+
+xdut vdd 0 trim0 trim1 trim2 rst_n eritrip
+cload rst_n 0 1p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(rst_n) i(vsupply)
+
+* power up and settle past the release delay
+tran 1u 1000u
+wrdata quiescent.dat v(vdd) v(rst_n) i(vsupply)
+.endc
+.end

@@ -1,0 +1,26 @@
+* Eritrip supply ripple testbench
+.include $ROOT/spice/eritrip.spice
+
+* 1.70 V with 100 mVpp at 10 MHz from 10 us to 60 us
+vsupply supply mid dc 1.70
+vripple mid 0 sin(0 0.05 10meg 10u)
+rsupply supply vdd 10
+
+* nominal trim code 3'b100
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 vdd 1k
+
+xdut vdd 0 trim0 trim1 trim2 rst_n eritrip
+cload rst_n 0 1p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(rst_n) v(supply)
+
+* start from the settled operating point at 1.70 V
+tran 5n 60u
+wrdata ripple.dat v(supply) v(vdd) v(rst_n)
+.endc
+.end

@@ -1,0 +1,33 @@
+* Eritrip bias start-up testbench
+.include $ROOT/spice/eritrip.spice
+
+.param ramp_time=20u
+.param t_end={ramp_time+1.05m}
+
+* ramp from 0 V through 10 Ohm
+vsupply supply 0 pwl(0 0 {ramp_time} {vdd} {t_end} {vdd})
+rsupply supply vdd 10
+
+* bias cell on its own ammeter, with every block that it feeds
+vbias vdd vdd_bias 0
+xbias vdd_bias 0 vbp ready eritrip_bias
+xreference vdd 0 vbp vref eritrip_reference
+xcomparator vdd 0 vbp vtap vref good bad eritrip_comparator
+xdelay vdd 0 vbp good bad ready rst_n rst eritrip_delay
+xdivider vdd 0 0 0 vdd rst vtap eritrip_divider
+cload rst_n 0 1p
+
+* parameters as node voltages for the control script
+vend end_time 0 {t_end}
+vramp ramp_end 0 {ramp_time}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) i(vbias) v(end_time) v(ramp_end)
+op
+let stop_time = v(end_time)
+tran 0.5u $&stop_time
+wrdata startup.dat v(vdd) i(vbias) v(ramp_end)
+.endc
+.end

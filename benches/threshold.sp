@@ -1,0 +1,67 @@
+* Eritrip threshold testbench
+.include $ROOT/spice/eritrip.spice
+
+.param fast_rate=2e3 slow_rate=200
+.param t_release=1000u level_high=1.30 level_low=1.30 level_bottom=1.27
+.param rise_low={vdd-0.02} rise_high={vdd-0.01}
+.param t_high={t_release+(vdd-level_high)/fast_rate}
+.param t_low={t_high+(level_high-level_low)/slow_rate+1n}
+.param t_bottom={t_low+(level_low-level_bottom)/fast_rate}
+.param t_rise_low={t_bottom+(rise_low-level_bottom)/fast_rate}
+.param t_rise_high={t_rise_low+(rise_high-rise_low)/slow_rate+1n}
+.param t_end={t_rise_high+20u}
+
+* supply through 10 Ohm
+vsupply supply 0 pwl(0 0 20u {vdd} {t_release} {vdd} {t_high} {level_high} {t_low} {level_low}
++ {t_bottom} {level_bottom} {t_rise_low} {rise_low} {t_rise_high} {rise_high} {t_end} {rise_high})
+rsupply supply vdd 10
+
+* nominal trim code 3'b100
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 vdd 1k
+
+* stop time as a node voltage for the control script
+vend end_time 0 {t_end}
+
+xdut vdd 0 trim0 trim1 trim2 rst_n eritrip
+cload rst_n 0 1p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(rst_n) v(xdut.good) v(end_time)
+
+* locate both edges with fast ramps
+op
+let stop_time = v(end_time)
+tran 1u $&stop_time
+let supply_level = v(vdd)
+let good_offset = v(xdut.good) - 0.5*v(vdd)
+let release_offset = v(rst_n) - 0.9*v(vdd)
+meas tran t_power_release when release_offset=0 rise=1
+meas tran t_fast_fall when good_offset=0 fall=1 td=$&t_power_release
+meas tran t_fast_rise when good_offset=0 rise=1 td=$&t_fast_fall
+meas tran fast_fall find supply_level at=$&t_fast_fall
+meas tran fast_rise find supply_level at=$&t_fast_rise
+
+* cross a 30 mV window slowly at each edge
+let window_release = t_power_release + 20u
+let window_high = fast_fall + 0.020
+let window_low = fast_fall - 0.010
+let window_bottom = window_low - 0.030
+let window_rise_low = fast_rise - 0.020
+let window_rise_high = fast_rise + 0.010
+alterparam t_release=$&window_release
+alterparam level_high=$&window_high
+alterparam level_low=$&window_low
+alterparam level_bottom=$&window_bottom
+alterparam rise_low=$&window_rise_low
+alterparam rise_high=$&window_rise_high
+reset
+op
+let stop_time = v(end_time)
+tran 1u $&stop_time
+wrdata threshold.dat v(vdd) v(xdut.good)
+.endc
+.end

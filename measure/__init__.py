@@ -1,0 +1,1 @@
+"""Eritrip testbench measurements."""

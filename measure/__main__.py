@@ -1,0 +1,48 @@
+"""Print a testbench's figures from the waveform file that its deck wrote."""
+
+import argparse
+import os
+import pathlib
+import sys
+
+from . import dip, function, por, quiescent, ripple, startup, threshold
+from .waveform import MeasurementError, read, report
+
+BENCHES = {
+    "threshold": (threshold.SIGNALS, threshold.measure),
+    "quiescent": (quiescent.SIGNALS, quiescent.measure),
+    "dip": (dip.SIGNALS, dip.measure),
+    "por": (por.SIGNALS, por.measure),
+    "por_stall": (por.SIGNALS, por.measure_held),
+    "ripple": (ripple.SIGNALS, ripple.measure),
+    "function": (function.SIGNALS, function.measure),
+    "startup": (startup.SIGNALS, startup.measure),
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure", description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("file", nargs="?", help="waveform file (default: BENCH.dat in $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+
+    path = args.file
+    if path is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print("measure: no waveform file given and SIGNOFF_DIR is not set", file=sys.stderr)
+            return 2
+        path = pathlib.Path(folder) / f"{args.bench}.dat"
+
+    signals, measure = BENCHES[args.bench]
+    try:
+        figures = measure(read(path, signals))
+    except MeasurementError as error:
+        print(f"measure {args.bench}: {error}", file=sys.stderr)
+        return 1
+    report(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,24 @@
+* Eritrip monitor top level
+
+.subckt eritrip vdd vss trim0 trim1 trim2 rst_n
+
+* blocks
+xbias vdd vss vbp ready eritrip_bias
+xreference vdd vss vbp vref eritrip_reference
+xcomparator vdd vss vbp vtap vref good bad eritrip_comparator
+xdelay vdd vss vbp good bad ready rst_n rst eritrip_delay
+
+* rst selects the rising ratio whenever reset is asserted, so a supply that
+* stops between the two thresholds at power-up keeps reset asserted
+xdivider vdd vss trim0 trim1 trim2 rst vtap eritrip_divider
+
+* wire-load estimates between blocks
+cwire_vbp vbp vss 20f
+cwire_vref vref vss 10f
+cwire_vtap vtap vss 10f
+cwire_good good vss 5f
+cwire_bad bad vss 5f
+cwire_ready ready vss 5f
+cwire_rst rst vss 10f
+
+.ends eritrip

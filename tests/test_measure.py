@@ -1,0 +1,166 @@
+"""Measurement code against synthetic waveforms."""
+
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+from measure import dip, function, por, quiescent, ripple, startup, threshold
+from measure.waveform import MeasurementError, read
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+ROOT = CASES.parent.parent
+
+
+def load(name, module, signals=None):
+    return read(CASES / name, signals or module.SIGNALS)
+
+
+# threshold
+
+def test_threshold_known_trip_points():
+    figures = threshold.measure(load("threshold_known.dat", threshold))
+    assert figures["vth_fall"] == pytest.approx(1.500, abs=0.5e-3)
+    assert figures["vth_rise"] == pytest.approx(1.540, abs=0.5e-3)
+    assert figures["hysteresis"] == pytest.approx(40.0, abs=1.0)
+
+
+def test_threshold_swapped_edges_give_negative_hysteresis():
+    figures = threshold.measure(load("threshold_swapped.dat", threshold))
+    assert figures["vth_fall"] == pytest.approx(1.520, abs=0.5e-3)
+    assert figures["vth_rise"] == pytest.approx(1.500, abs=0.5e-3)
+    assert figures["hysteresis"] == pytest.approx(-20.0, abs=1.0)
+
+
+def test_threshold_crossing_outside_slow_window_fails():
+    with pytest.raises(MeasurementError, match="slow window"):
+        threshold.measure(load("threshold_fast.dat", threshold))
+
+
+# quiescent
+
+def test_quiescent_known_current():
+    figures = quiescent.measure(load("quiescent_known.dat", quiescent))
+    assert figures["iq"] == pytest.approx(0.42, rel=0.01)
+
+
+def test_quiescent_needs_release():
+    with pytest.raises(MeasurementError, match="not released"):
+        quiescent.measure(load("quiescent_held.dat", quiescent))
+
+
+# dip
+
+def test_dip_known_assert_time():
+    figures = dip.measure(load("dip_known.dat", dip))
+    assert figures["assert_time"] == pytest.approx(4.0, abs=0.02)
+    assert figures["hold_peak"] < 0.06
+
+
+def test_dip_sees_release_after_assertion():
+    figures = dip.measure(load("dip_late_release.dat", dip))
+    assert figures["assert_time"] == pytest.approx(4.0, abs=0.02)
+    assert figures["hold_peak"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_dip_needs_release_before_step():
+    with pytest.raises(MeasurementError, match="not released"):
+        dip.measure(load("dip_never_released.dat", dip))
+
+
+# power-up
+
+@pytest.mark.parametrize("name", ["por_glitch_high_first.dat", "por_glitch_low_first.dat"])
+def test_por_takes_highest_glitch_in_either_order(name):
+    figures = por.measure(load(name, por))
+    assert figures["rst_peak"] == pytest.approx(0.3, abs=0.005)
+
+
+def test_por_ignores_supply_below_valid():
+    figures = por.measure(load("por_glitch_before_valid.dat", por))
+    assert figures["rst_peak"] < 0.01
+
+
+def test_por_held_run_counts_to_the_end():
+    figures = por.measure_held(load("por_glitch_low_first.dat", por))
+    assert figures["rst_peak"] > 1.9
+
+
+# ripple
+
+@pytest.mark.parametrize("name", ["ripple_deep_first.dat", "ripple_deep_last.dat"])
+def test_ripple_takes_lowest_dip_in_either_order(name):
+    figures = ripple.measure(load(name, ripple))
+    assert figures["rst_min"] == pytest.approx(1.10, abs=0.01)
+
+
+def test_ripple_needs_release():
+    with pytest.raises(MeasurementError, match="not released"):
+        ripple.measure(load("ripple_held.dat", ripple))
+
+
+# function
+
+def test_function_clean_sequence():
+    figures = function.measure(load("function_known.dat", function))
+    assert figures["errors"] == 0
+    assert figures["vref_margin"] == pytest.approx(50.0, abs=0.5)
+
+
+def test_function_catches_release_between_check_times():
+    figures = function.measure(load("function_false_release.dat", function))
+    assert figures["errors"] == 1
+
+
+@pytest.mark.parametrize("name", ["function_margin_dip.dat", "function_margin_fall.dat"])
+def test_function_takes_least_margin_in_either_order(name):
+    figures = function.measure(load(name, function))
+    assert figures["vref_margin"] == pytest.approx(10.0, abs=0.5)
+
+
+# start-up
+
+def test_startup_known_ratio():
+    figures = startup.measure(load("startup_known.dat", startup))
+    assert figures["ibias_ratio"] == pytest.approx(0.95, abs=0.005)
+    assert figures["ibias_settled"] == pytest.approx(40.0, rel=0.01)
+
+
+def test_startup_without_current_gives_zero():
+    figures = startup.measure(load("startup_none.dat", startup))
+    assert figures["ibias_ratio"] == 0.0
+
+
+# bad input
+
+def test_missing_file_fails():
+    with pytest.raises(MeasurementError, match="no such waveform file"):
+        read(CASES / "absent.dat", quiescent.SIGNALS)
+
+
+def test_garbled_file_fails():
+    with pytest.raises(MeasurementError, match="not a number|fields"):
+        read(CASES / "garbled.dat", quiescent.SIGNALS)
+
+
+def test_missing_signal_fails():
+    with pytest.raises(MeasurementError, match="missing v\\(xdut.good\\)"):
+        read(CASES / "quiescent_known.dat", threshold.SIGNALS)
+
+
+def test_command_fails_without_figure():
+    result = subprocess.run([sys.executable, "-m", "measure", "quiescent", str(CASES / "garbled.dat")],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "=" not in result.stdout
+    assert "measure quiescent" in result.stderr
+
+
+def test_command_prints_figure():
+    result = subprocess.run([sys.executable, "-m", "measure", "dip", str(CASES / "dip_known.dat")],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0
+    name, value = result.stdout.splitlines()[0].split(" = ")
+    assert name == "assert_time"
+    assert float(value) == pytest.approx(4.0, abs=0.02)

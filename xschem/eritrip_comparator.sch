@@ -1,0 +1,367 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -260 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 -220 0 0 {name=p3 lab=vbp}
+C {ipin.sym} -400 -180 0 0 {name=p4 lab=inp}
+C {ipin.sym} -400 -140 0 0 {name=p5 lab=inn}
+C {opin.sym} -400 -100 0 0 {name=p6 lab=good}
+C {opin.sym} -400 -60 0 0 {name=p7 lab=bad}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=M5
+W=40
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M1
+W=16
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=M2
+W=16
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M3
+W=4
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M4
+W=4
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -400 0 0 {name=M7
+W=20
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M6
+W=4
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 650 -200 0 0 {name=Cc model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 -400 0 0 {name=M9
+W=4
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1250 -200 0 0 {name=M10
+W=4
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1250 0 0 0 {name=M11
+W=4
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1650 -200 0 0 {name=M8
+W=4
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1650 0 0 0 {name=M16
+W=4
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -400 0 0 {name=M13
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -200 0 0 {name=M12
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -400 0 0 {name=M15
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -200 0 0 {name=M14
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/capa.sym} 0 300 0 0 {name=C1
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/capa.sym} 160 300 0 0 {name=C2
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/capa.sym} 320 300 0 0 {name=C3
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/capa.sym} 480 300 0 0 {name=C4
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/capa.sym} 640 300 0 0 {name=C5
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/capa.sym} 800 300 0 0 {name=C6
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 20 -370 0 0 {name=l1 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 20 -430 0 0 {name=l2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 -400 0 0 {name=l3 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 20 -400 0 0 {name=l4 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -170 0 0 {name=l5 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 20 -230 0 0 {name=l6 sig_type=std_logic lab=tail}
+C {lab_pin.sym} -20 -200 0 0 {name=l7 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 20 -200 0 0 {name=l8 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 420 -170 0 0 {name=l9 sig_type=std_logic lab=out1}
+C {lab_pin.sym} 420 -230 0 0 {name=l10 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 380 -200 0 0 {name=l11 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 420 -200 0 0 {name=l12 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 20 -30 0 0 {name=l13 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 20 30 0 0 {name=l14 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 0 0 0 {name=l15 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 20 0 0 0 {name=l16 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 -30 0 0 {name=l17 sig_type=std_logic lab=out1}
+C {lab_pin.sym} 420 30 0 0 {name=l18 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 0 0 0 {name=l19 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 420 0 0 0 {name=l20 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 -370 0 0 {name=l21 sig_type=std_logic lab=out2}
+C {lab_pin.sym} 820 -430 0 0 {name=l22 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 -400 0 0 {name=l23 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 820 -400 0 0 {name=l24 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 -30 0 0 {name=l25 sig_type=std_logic lab=out2}
+C {lab_pin.sym} 820 30 0 0 {name=l26 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 780 0 0 0 {name=l27 sig_type=std_logic lab=out1}
+C {lab_pin.sym} 820 0 0 0 {name=l28 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 650 -230 0 0 {name=l29 sig_type=std_logic lab=out1}
+C {lab_pin.sym} 650 -170 0 0 {name=l30 sig_type=std_logic lab=out2}
+C {lab_pin.sym} 1270 -370 0 0 {name=l31 sig_type=std_logic lab=clamp}
+C {lab_pin.sym} 1270 -430 0 0 {name=l32 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1230 -400 0 0 {name=l33 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1270 -400 0 0 {name=l34 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1270 -230 0 0 {name=l35 sig_type=std_logic lab=clamp}
+C {lab_pin.sym} 1270 -170 0 0 {name=l36 sig_type=std_logic lab=stack}
+C {lab_pin.sym} 1230 -200 0 0 {name=l37 sig_type=std_logic lab=clamp}
+C {lab_pin.sym} 1270 -200 0 0 {name=l38 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1270 -30 0 0 {name=l39 sig_type=std_logic lab=stack}
+C {lab_pin.sym} 1270 30 0 0 {name=l40 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1230 0 0 0 {name=l41 sig_type=std_logic lab=stack}
+C {lab_pin.sym} 1270 0 0 0 {name=l42 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1670 -230 0 0 {name=l43 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1670 -170 0 0 {name=l44 sig_type=std_logic lab=out1}
+C {lab_pin.sym} 1630 -200 0 0 {name=l45 sig_type=std_logic lab=clamp}
+C {lab_pin.sym} 1670 -200 0 0 {name=l46 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1670 -30 0 0 {name=l47 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1670 30 0 0 {name=l48 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 1630 0 0 0 {name=l49 sig_type=std_logic lab=clamp}
+C {lab_pin.sym} 1670 0 0 0 {name=l50 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 -370 0 0 {name=l51 sig_type=std_logic lab=bad}
+C {lab_pin.sym} 2120 -430 0 0 {name=l52 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2080 -400 0 0 {name=l53 sig_type=std_logic lab=out2}
+C {lab_pin.sym} 2120 -400 0 0 {name=l54 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2120 -230 0 0 {name=l55 sig_type=std_logic lab=bad}
+C {lab_pin.sym} 2120 -170 0 0 {name=l56 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2080 -200 0 0 {name=l57 sig_type=std_logic lab=out2}
+C {lab_pin.sym} 2120 -200 0 0 {name=l58 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2420 -370 0 0 {name=l59 sig_type=std_logic lab=good}
+C {lab_pin.sym} 2420 -430 0 0 {name=l60 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2380 -400 0 0 {name=l61 sig_type=std_logic lab=bad}
+C {lab_pin.sym} 2420 -400 0 0 {name=l62 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2420 -230 0 0 {name=l63 sig_type=std_logic lab=good}
+C {lab_pin.sym} 2420 -170 0 0 {name=l64 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2380 -200 0 0 {name=l65 sig_type=std_logic lab=bad}
+C {lab_pin.sym} 2420 -200 0 0 {name=l66 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 270 0 0 {name=l67 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 0 330 0 0 {name=l68 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 160 270 0 0 {name=l69 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 160 330 0 0 {name=l70 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 270 0 0 {name=l71 sig_type=std_logic lab=out1}
+C {lab_pin.sym} 320 330 0 0 {name=l72 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 480 270 0 0 {name=l73 sig_type=std_logic lab=out2}
+C {lab_pin.sym} 480 330 0 0 {name=l74 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 270 0 0 {name=l75 sig_type=std_logic lab=clamp}
+C {lab_pin.sym} 640 330 0 0 {name=l76 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 270 0 0 {name=l77 sig_type=std_logic lab=stack}
+C {lab_pin.sym} 800 330 0 0 {name=l78 sig_type=std_logic lab=vss}
+T {tail 100 nA, ten vbp units merged} 60 -420 0 0 0.2 0.2 {}
+T {W=16 L=8 for about 1.6 mV pair offset sigma} 60 -220 0 0 0.2 0.2 {}
+T {well on tail to keep supply off the inputs} 460 -220 0 0 0.2 0.2 {}
+T {mirror load, L=8 like M6} 60 -20 0 0 0.2 0.2 {}
+T {50 nA, five vbp units merged} 860 -420 0 0 0.2 0.2 {}
+T {(W/L)6/(W/L)4 = 2 (W/L)7/(W/L)5, so (W/L)6 = (W/L)4 at I7 = I5/2} 860 -20 0 0 0.2 0.2 {}
+T {small, so Miller slew is short} 690 -220 0 0 0.2 0.2 {}
+T {one vbp unit} 1310 -420 0 0 0.2 0.2 {}
+T {replica of M8} 1310 -220 0 0 0.2 0.2 {}
+T {replica of M6} 1310 -20 0 0 0.2 0.2 {}
+T {holds out1 near 100 mV below M6 turn-on} 1710 -220 0 0 0.2 0.2 {}
+T {copy of M8 on the mirror side cancels its leakage at the trip point} 1710 -20 0 0 0.2 0.2 {}
+T {long L limits crowbar on slow out2} 2160 -420 0 0 0.2 0.2 {}
+T {L=1 keeps lvt leakage low when good is low} 2460 -420 0 0 0.2 0.2 {}
+T {wire-load estimate} -20 340 0 0 0.2 0.2 {}
+T {wire-load estimate} 140 340 0 0 0.2 0.2 {}
+T {wire-load estimate} 300 340 0 0 0.2 0.2 {}
+T {wire-load estimate} 460 340 0 0 0.2 0.2 {}
+T {wire-load estimate} 620 340 0 0 0.2 0.2 {}
+T {wire-load estimate} 780 340 0 0 0.2 0.2 {}
+T {Brown-out comparator} -400 -600 0 0 0.2 0.2 {}

@@ -1,0 +1,707 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -400 -270 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -400 -240 0 0 {name=p3 lab=vbp}
+C {devices/ipin.sym} -400 -210 0 0 {name=p4 lab=good}
+C {devices/ipin.sym} -400 -180 0 0 {name=p5 lab=bad}
+C {devices/ipin.sym} -400 -150 0 0 {name=p6 lab=ready}
+C {devices/opin.sym} -400 -120 0 0 {name=p7 lab=rst_n}
+C {devices/opin.sym} -400 -90 0 0 {name=p8 lab=rst}
+T {ramp charge and discharge} -40 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPC1
+L=8
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l9 lab=stack1}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l10 lab=vbp}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l11 lab=vdd}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l12 lab=vdd}
+T {W=4 L=8 unit copy, four in series give about 2.5 nA} 40 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=MPC2
+L=8
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 130 0 0 {name=l13 lab=stack2}
+C {devices/lab_pin.sym} -20 100 0 0 {name=l14 lab=vbp}
+C {devices/lab_pin.sym} 20 70 0 0 {name=l15 lab=stack1}
+C {devices/lab_pin.sym} 20 100 0 0 {name=l16 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MPC3
+L=8
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l17 lab=stack3}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l18 lab=vbp}
+C {devices/lab_pin.sym} 20 170 0 0 {name=l19 lab=stack2}
+C {devices/lab_pin.sym} 20 200 0 0 {name=l20 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MPC4
+L=8
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 330 0 0 {name=l21 lab=stack4}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l22 lab=vbp}
+C {devices/lab_pin.sym} 20 270 0 0 {name=l23 lab=stack3}
+C {devices/lab_pin.sym} 20 300 0 0 {name=l24 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPSW
+L=0.35
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 430 0 0 {name=l25 lab=ramp}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l26 lab=charge_n}
+C {devices/lab_pin.sym} 20 370 0 0 {name=l27 lab=stack4}
+C {devices/lab_pin.sym} 20 400 0 0 {name=l28 lab=vdd}
+T {W=0.42 L=0.35 switch, stops the charge while discharging} 40 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 550 0 0 {name=MNDIS
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 520 0 0 {name=l29 lab=ramp}
+C {devices/lab_pin.sym} -20 550 0 0 {name=l30 lab=charge_n}
+C {devices/lab_pin.sym} 20 580 0 0 {name=l31 lab=vss}
+C {devices/lab_pin.sym} 20 550 0 0 {name=l32 lab=vss}
+T {W=1 L=0.15, empties the ramp in a few ns} 40 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MNBAD
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 670 0 0 {name=l33 lab=ramp}
+C {devices/lab_pin.sym} -20 700 0 0 {name=l34 lab=bad}
+C {devices/lab_pin.sym} 20 730 0 0 {name=l35 lab=vss}
+C {devices/lab_pin.sym} 20 700 0 0 {name=l36 lab=vss}
+T {W=1 L=0.15, direct discharge on bad} 40 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 850 0 0 {name=CRAMP model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 820 0 0 {name=l37 lab=ramp}
+C {devices/lab_pin.sym} 0 880 0 0 {name=l38 lab=vss}
+T {W=L=25, 1.27 pF sets the release delay} 40 840 0 0 0.2 0.2 {}
+T {charge enable} 560 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MPEG
+L=0.35
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l39 lab=charge_n}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l40 lab=good}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l41 lab=vdd}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l42 lab=vdd}
+T {W=0.84 L=0.35, because L=0.15 pfets leak 30 nA/um at ff 70 C} 640 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 100 0 0 {name=MPER
+L=0.35
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 130 0 0 {name=l43 lab=charge_n}
+C {devices/lab_pin.sym} 580 100 0 0 {name=l44 lab=ready}
+C {devices/lab_pin.sym} 620 70 0 0 {name=l45 lab=vdd}
+C {devices/lab_pin.sym} 620 100 0 0 {name=l46 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MNEG
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 170 0 0 {name=l47 lab=charge_n}
+C {devices/lab_pin.sym} 580 200 0 0 {name=l48 lab=good}
+C {devices/lab_pin.sym} 620 230 0 0 {name=l49 lab=enable_mid}
+C {devices/lab_pin.sym} 620 200 0 0 {name=l50 lab=vss}
+T {W=0.84 L=0.15 logic} 640 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MNER
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 270 0 0 {name=l51 lab=enable_mid}
+C {devices/lab_pin.sym} 580 300 0 0 {name=l52 lab=ready}
+C {devices/lab_pin.sym} 620 330 0 0 {name=l53 lab=vss}
+C {devices/lab_pin.sym} 620 300 0 0 {name=l54 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 450 0 0 {name=MPEI
+L=0.35
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 480 0 0 {name=l55 lab=charge}
+C {devices/lab_pin.sym} 580 450 0 0 {name=l56 lab=charge_n}
+C {devices/lab_pin.sym} 620 420 0 0 {name=l57 lab=vdd}
+C {devices/lab_pin.sym} 620 450 0 0 {name=l58 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 550 0 0 {name=MNEI
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 520 0 0 {name=l59 lab=charge}
+C {devices/lab_pin.sym} 580 550 0 0 {name=l60 lab=charge_n}
+C {devices/lab_pin.sym} 620 580 0 0 {name=l61 lab=vss}
+C {devices/lab_pin.sym} 620 550 0 0 {name=l62 lab=vss}
+T {ramp trigger} 1160 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MPT
+L=8
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l63 lab=pull}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l64 lab=vbp}
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=l65 lab=vdd}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=l66 lab=vdd}
+T {W=4 L=8 unit copy, 10 nA pull-up sets the trip point} 1240 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 100 0 0 {name=MPTE
+L=0.35
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 130 0 0 {name=l67 lab=sense}
+C {devices/lab_pin.sym} 1180 100 0 0 {name=l68 lab=delayed}
+C {devices/lab_pin.sym} 1220 70 0 0 {name=l69 lab=pull}
+C {devices/lab_pin.sym} 1220 100 0 0 {name=l70 lab=vdd}
+T {W=0.42 L=0.35, cuts the pull-up once tripped} 1240 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MPTR
+L=0.35
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 230 0 0 {name=l71 lab=sense}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=l72 lab=charge}
+C {devices/lab_pin.sym} 1220 170 0 0 {name=l73 lab=vdd}
+C {devices/lab_pin.sym} 1220 200 0 0 {name=l74 lab=vdd}
+T {W=0.42 L=0.35, rearms while discharging} 1240 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=MPTF
+L=0.35
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 330 0 0 {name=l75 lab=stack4}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l76 lab=sense}
+C {devices/lab_pin.sym} 1220 270 0 0 {name=l77 lab=vdd}
+C {devices/lab_pin.sym} 1220 300 0 0 {name=l78 lab=vdd}
+T {W=0.42 L=0.35, tops up the ramp after the trip, so the charge current stops} 1240 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MNT
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 370 0 0 {name=l79 lab=sense}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l80 lab=ramp}
+C {devices/lab_pin.sym} 1220 430 0 0 {name=l81 lab=vss}
+C {devices/lab_pin.sym} 1220 400 0 0 {name=l82 lab=vss}
+T {W=0.42 L=1, trips near 10 nA} 1240 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 550 0 0 {name=MPTI
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 580 0 0 {name=l83 lab=delayed}
+C {devices/lab_pin.sym} 1180 550 0 0 {name=l84 lab=sense}
+C {devices/lab_pin.sym} 1220 520 0 0 {name=l85 lab=vdd}
+C {devices/lab_pin.sym} 1220 550 0 0 {name=l86 lab=vdd}
+T {W=0.42 L=1, limits crossover current} 1240 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 650 0 0 {name=MNTI
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 620 0 0 {name=l87 lab=delayed}
+C {devices/lab_pin.sym} 1180 650 0 0 {name=l88 lab=sense}
+C {devices/lab_pin.sym} 1220 680 0 0 {name=l89 lab=vss}
+C {devices/lab_pin.sym} 1220 650 0 0 {name=l90 lab=vss}
+T {reset NAND3} 1760 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MPNG
+L=0.35
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 30 0 0 {name=l91 lab=gate_out}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l92 lab=good}
+C {devices/lab_pin.sym} 1820 -30 0 0 {name=l93 lab=vdd}
+C {devices/lab_pin.sym} 1820 0 0 0 {name=l94 lab=vdd}
+T {W=0.84 L=0.35 logic} 1840 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 100 0 0 {name=MPNR
+L=0.35
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 130 0 0 {name=l95 lab=gate_out}
+C {devices/lab_pin.sym} 1780 100 0 0 {name=l96 lab=ready}
+C {devices/lab_pin.sym} 1820 70 0 0 {name=l97 lab=vdd}
+C {devices/lab_pin.sym} 1820 100 0 0 {name=l98 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=MPND
+L=0.35
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 230 0 0 {name=l99 lab=gate_out}
+C {devices/lab_pin.sym} 1780 200 0 0 {name=l100 lab=delayed}
+C {devices/lab_pin.sym} 1820 170 0 0 {name=l101 lab=vdd}
+C {devices/lab_pin.sym} 1820 200 0 0 {name=l102 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 350 0 0 {name=MNNG
+L=0.15
+W=1.26
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 320 0 0 {name=l103 lab=gate_out}
+C {devices/lab_pin.sym} 1780 350 0 0 {name=l104 lab=good}
+C {devices/lab_pin.sym} 1820 380 0 0 {name=l105 lab=gate_mid1}
+C {devices/lab_pin.sym} 1820 350 0 0 {name=l106 lab=vss}
+T {W=1.26 L=0.15, stack of three} 1840 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 450 0 0 {name=MNNR
+L=0.15
+W=1.26
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 420 0 0 {name=l107 lab=gate_mid1}
+C {devices/lab_pin.sym} 1780 450 0 0 {name=l108 lab=ready}
+C {devices/lab_pin.sym} 1820 480 0 0 {name=l109 lab=gate_mid2}
+C {devices/lab_pin.sym} 1820 450 0 0 {name=l110 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 550 0 0 {name=MNND
+L=0.15
+W=1.26
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 520 0 0 {name=l111 lab=gate_mid2}
+C {devices/lab_pin.sym} 1780 550 0 0 {name=l112 lab=delayed}
+C {devices/lab_pin.sym} 1820 580 0 0 {name=l113 lab=vss}
+C {devices/lab_pin.sym} 1820 550 0 0 {name=l114 lab=vss}
+T {output buffer} 2360 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MPB1
+L=0.35
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 30 0 0 {name=l115 lab=buffer1}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l116 lab=gate_out}
+C {devices/lab_pin.sym} 2420 -30 0 0 {name=l117 lab=vdd}
+C {devices/lab_pin.sym} 2420 0 0 0 {name=l118 lab=vdd}
+T {W=0.84 L=0.35 logic} 2440 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 100 0 0 {name=MNB1
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 70 0 0 {name=l119 lab=buffer1}
+C {devices/lab_pin.sym} 2380 100 0 0 {name=l120 lab=gate_out}
+C {devices/lab_pin.sym} 2420 130 0 0 {name=l121 lab=vss}
+C {devices/lab_pin.sym} 2420 100 0 0 {name=l122 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 250 0 0 {name=MPB2
+L=0.35
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 280 0 0 {name=l123 lab=rst}
+C {devices/lab_pin.sym} 2380 250 0 0 {name=l124 lab=buffer1}
+C {devices/lab_pin.sym} 2420 220 0 0 {name=l125 lab=vdd}
+C {devices/lab_pin.sym} 2420 250 0 0 {name=l126 lab=vdd}
+T {W=2 L=0.35, drives the last stage and the divider} 2440 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 350 0 0 {name=MNB2
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 320 0 0 {name=l127 lab=rst}
+C {devices/lab_pin.sym} 2380 350 0 0 {name=l128 lab=buffer1}
+C {devices/lab_pin.sym} 2420 380 0 0 {name=l129 lab=vss}
+C {devices/lab_pin.sym} 2420 350 0 0 {name=l130 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 500 0 0 {name=MPB3
+L=0.35
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 530 0 0 {name=l131 lab=rst_n}
+C {devices/lab_pin.sym} 2380 500 0 0 {name=l132 lab=rst}
+C {devices/lab_pin.sym} 2420 470 0 0 {name=l133 lab=vdd}
+C {devices/lab_pin.sym} 2420 500 0 0 {name=l134 lab=vdd}
+T {W=4 L=0.35, 1 pF load rises in about 10 ns} 2440 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=MNB3
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 570 0 0 {name=l135 lab=rst_n}
+C {devices/lab_pin.sym} 2380 600 0 0 {name=l136 lab=rst}
+C {devices/lab_pin.sym} 2420 630 0 0 {name=l137 lab=vss}
+C {devices/lab_pin.sym} 2420 600 0 0 {name=l138 lab=vss}
+T {W=2 L=0.15, holds rst_n low from 1.0 V} 2440 590 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3000 0 0 0 {name=CW1
+m=1
+value=2f}
+C {devices/lab_pin.sym} 3000 -30 0 0 {name=l139 lab=stack1}
+C {devices/lab_pin.sym} 3000 30 0 0 {name=l140 lab=vss}
+T {wire-load estimate} 3040 -10 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3000 100 0 0 {name=CW2
+m=1
+value=2f}
+C {devices/lab_pin.sym} 3000 70 0 0 {name=l141 lab=stack2}
+C {devices/lab_pin.sym} 3000 130 0 0 {name=l142 lab=vss}
+T {wire-load estimate} 3040 90 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3000 200 0 0 {name=CW3
+m=1
+value=2f}
+C {devices/lab_pin.sym} 3000 170 0 0 {name=l143 lab=stack3}
+C {devices/lab_pin.sym} 3000 230 0 0 {name=l144 lab=vss}
+T {wire-load estimate} 3040 190 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3000 300 0 0 {name=CW4
+m=1
+value=2f}
+C {devices/lab_pin.sym} 3000 270 0 0 {name=l145 lab=stack4}
+C {devices/lab_pin.sym} 3000 330 0 0 {name=l146 lab=vss}
+T {wire-load estimate} 3040 290 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3000 400 0 0 {name=CW5
+m=1
+value=2f}
+C {devices/lab_pin.sym} 3000 370 0 0 {name=l147 lab=ramp}
+C {devices/lab_pin.sym} 3000 430 0 0 {name=l148 lab=vss}
+T {wire-load estimate} 3040 390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3000 500 0 0 {name=CW6
+m=1
+value=2f}
+C {devices/lab_pin.sym} 3000 470 0 0 {name=l149 lab=charge_n}
+C {devices/lab_pin.sym} 3000 530 0 0 {name=l150 lab=vss}
+T {wire-load estimate} 3040 490 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3000 600 0 0 {name=CW7
+m=1
+value=2f}
+C {devices/lab_pin.sym} 3000 570 0 0 {name=l151 lab=enable_mid}
+C {devices/lab_pin.sym} 3000 630 0 0 {name=l152 lab=vss}
+T {wire-load estimate} 3040 590 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3000 700 0 0 {name=CW8
+m=1
+value=2f}
+C {devices/lab_pin.sym} 3000 670 0 0 {name=l153 lab=charge}
+C {devices/lab_pin.sym} 3000 730 0 0 {name=l154 lab=vss}
+T {wire-load estimate} 3040 690 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3000 800 0 0 {name=CW9
+m=1
+value=2f}
+C {devices/lab_pin.sym} 3000 770 0 0 {name=l155 lab=pull}
+C {devices/lab_pin.sym} 3000 830 0 0 {name=l156 lab=vss}
+T {wire-load estimate} 3040 790 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3000 900 0 0 {name=CW10
+m=1
+value=2f}
+C {devices/lab_pin.sym} 3000 870 0 0 {name=l157 lab=sense}
+C {devices/lab_pin.sym} 3000 930 0 0 {name=l158 lab=vss}
+T {wire-load estimate} 3040 890 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3000 1000 0 0 {name=CW11
+m=1
+value=2f}
+C {devices/lab_pin.sym} 3000 970 0 0 {name=l159 lab=delayed}
+C {devices/lab_pin.sym} 3000 1030 0 0 {name=l160 lab=vss}
+T {wire-load estimate} 3040 990 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3000 1100 0 0 {name=CW12
+m=1
+value=2f}
+C {devices/lab_pin.sym} 3000 1070 0 0 {name=l161 lab=gate_out}
+C {devices/lab_pin.sym} 3000 1130 0 0 {name=l162 lab=vss}
+T {wire-load estimate} 3040 1090 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3300 0 0 0 {name=CW13
+m=1
+value=2f}
+C {devices/lab_pin.sym} 3300 -30 0 0 {name=l163 lab=gate_mid1}
+C {devices/lab_pin.sym} 3300 30 0 0 {name=l164 lab=vss}
+T {wire-load estimate} 3340 -10 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3300 100 0 0 {name=CW14
+m=1
+value=2f}
+C {devices/lab_pin.sym} 3300 70 0 0 {name=l165 lab=gate_mid2}
+C {devices/lab_pin.sym} 3300 130 0 0 {name=l166 lab=vss}
+T {wire-load estimate} 3340 90 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3300 200 0 0 {name=CW15
+m=1
+value=2f}
+C {devices/lab_pin.sym} 3300 170 0 0 {name=l167 lab=buffer1}
+C {devices/lab_pin.sym} 3300 230 0 0 {name=l168 lab=vss}
+T {wire-load estimate} 3340 190 0 0 0.2 0.2 {}
