@@ -16,10 +16,10 @@ cload rst_n 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(rst_n) v(supply)
+save v(vdd) v(rst_n) v(supply) v(xdut.vtap) v(xdut.vref) v(xdut.vbp)
 
 * start from the settled operating point
 tran 20n 60u
-wrdata dip.dat v(supply) v(vdd) v(rst_n)
+wrdata dip.dat v(supply) v(vdd) v(rst_n) v(xdut.vtap) v(xdut.vref) v(xdut.vbp)
 .endc
 .end

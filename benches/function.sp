@@ -17,8 +17,8 @@ cload rst_n 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(rst_n) v(xdut.vref) v(xdut.vtap)
+save v(vdd) v(rst_n) v(xdut.vref) v(xdut.vtap) v(xdut.vbp)
 tran 0.5u 3700u
-wrdata function.dat v(vdd) v(rst_n) v(xdut.vref) v(xdut.vtap)
+wrdata function.dat v(vdd) v(rst_n) v(xdut.vref) v(xdut.vtap) v(xdut.vbp)
 .endc
 .end

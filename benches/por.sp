@@ -22,10 +22,10 @@ vend end_time 0 {t_end}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(rst_n) v(xdut.good) v(end_time)
+save v(vdd) v(rst_n) v(xdut.good) v(end_time) v(xdut.vtap) v(xdut.vref) v(xdut.vbp)
 op
 let stop_time = v(end_time)
 tran 0.5u $&stop_time
-wrdata por.dat v(vdd) v(xdut.good) v(rst_n)
+wrdata por.dat v(vdd) v(xdut.good) v(rst_n) v(xdut.vtap) v(xdut.vref) v(xdut.vbp)
 .endc
 .end

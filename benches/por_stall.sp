@@ -18,8 +18,8 @@ cload rst_n 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(rst_n) v(xdut.good)
+save v(vdd) v(rst_n) v(xdut.good) v(xdut.vtap) v(xdut.vref) v(xdut.vbp)
 tran 0.5u 1.2m
-wrdata por_stall.dat v(vdd) v(xdut.good) v(rst_n)
+wrdata por_stall.dat v(vdd) v(xdut.good) v(rst_n) v(xdut.vtap) v(xdut.vref) v(xdut.vbp)
 .endc
 .end

@@ -16,10 +16,10 @@ cload rst_n 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(rst_n) i(vsupply)
+save v(vdd) v(rst_n) i(vsupply) v(xdut.vtap) v(xdut.vref) v(xdut.vbp)
 
 * power up and settle past the release delay
 tran 1u 1000u
-wrdata quiescent.dat v(vdd) v(rst_n) i(vsupply)
+wrdata quiescent.dat v(vdd) v(rst_n) i(vsupply) v(xdut.vtap) v(xdut.vref) v(xdut.vbp)
 .endc
 .end

@@ -17,10 +17,10 @@ cload rst_n 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(rst_n) v(supply)
+save v(vdd) v(rst_n) v(supply) v(xdut.vtap) v(xdut.vref) v(xdut.vbp)
 
 * start from the settled operating point at 1.70 V
 tran 5n 60u
-wrdata ripple.dat v(supply) v(vdd) v(rst_n)
+wrdata ripple.dat v(supply) v(vdd) v(rst_n) v(xdut.vtap) v(xdut.vref) v(xdut.vbp)
 .endc
 .end

@@ -24,10 +24,10 @@ vramp ramp_end 0 {ramp_time}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) i(vbias) v(end_time) v(ramp_end)
+save v(vdd) i(vbias) v(end_time) v(ramp_end) v(vref) v(vbp)
 op
 let stop_time = v(end_time)
 tran 0.5u $&stop_time
-wrdata startup.dat v(vdd) i(vbias) v(ramp_end)
+wrdata startup.dat v(vdd) i(vbias) v(ramp_end) v(vref) v(vbp)
 .endc
 .end

@@ -3,7 +3,8 @@
 
 .param fast_rate=2e3 slow_rate=200
 .param t_release=1000u level_high=1.30 level_low=1.30 level_bottom=1.27
-.param rise_low={vdd-0.02} rise_high={vdd-0.01}
+.param rise_top={max(vdd,1.75)}
+.param rise_low={rise_top-0.02} rise_high={rise_top-0.01}
 .param t_high={t_release+(vdd-level_high)/fast_rate}
 .param t_low={t_high+(level_high-level_low)/slow_rate+1n}
 .param t_bottom={t_low+(level_low-level_bottom)/fast_rate}
@@ -30,7 +31,7 @@ cload rst_n 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(rst_n) v(xdut.good) v(end_time)
+save v(vdd) v(rst_n) v(xdut.good) v(end_time) v(xdut.vtap) v(xdut.vref) v(xdut.vbp)
 
 * locate both edges with fast ramps
 op
@@ -62,6 +63,6 @@ reset
 op
 let stop_time = v(end_time)
 tran 1u $&stop_time
-wrdata threshold.dat v(vdd) v(xdut.good)
+wrdata threshold.dat v(vdd) v(xdut.good) v(xdut.vtap) v(xdut.vref) v(xdut.vbp)
 .endc
 .end

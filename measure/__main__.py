@@ -6,7 +6,10 @@ import pathlib
 import sys
 
 from . import dip, function, por, quiescent, ripple, startup, threshold
-from .waveform import MeasurementError, read, report
+from .waveform import MeasurementError, check_rails, read, report
+
+MONITOR_NODES = ("v(xdut.vtap)", "v(xdut.vref)", "v(xdut.vbp)")
+BLOCK_NODES = ("v(vref)", "v(vbp)")
 
 BENCHES = {
     "threshold": (threshold.SIGNALS, threshold.measure),
@@ -18,6 +21,10 @@ BENCHES = {
     "function": (function.SIGNALS, function.measure),
     "startup": (startup.SIGNALS, startup.measure),
 }
+
+
+def rail_nodes(bench):
+    return BLOCK_NODES if bench == "startup" else MONITOR_NODES
 
 
 def main(argv=None):
@@ -35,8 +42,11 @@ def main(argv=None):
         path = pathlib.Path(folder) / f"{args.bench}.dat"
 
     signals, measure = BENCHES[args.bench]
+    rails = rail_nodes(args.bench)
     try:
-        figures = measure(read(path, signals))
+        waveform = read(path, tuple(signals) + rails)
+        check_rails(waveform, rails)
+        figures = measure(waveform)
     except MeasurementError as error:
         print(f"measure {args.bench}: {error}", file=sys.stderr)
         return 1

@@ -94,6 +94,16 @@ def first_crossing(waveform, name, level, direction, after=-math.inf):
     return float(times[0])
 
 
+def check_rails(waveform, names, supply="v(vdd)", margin=0.3):
+    """Fail on a node outside the rails, the mark of a false operating point."""
+    top = float(np.max(waveform[supply])) + margin
+    for name in names:
+        values = waveform[name]
+        worst = float(values[np.argmax(np.abs(values))])
+        if worst > top or worst < -margin:
+            raise MeasurementError(f"{waveform.source}: {name} reaches {worst:.4g} V, outside the rails")
+
+
 def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)

@@ -69,7 +69,8 @@ def main():
     print(f"running {deck.name} at {args.corner} in {run}", flush=True)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     command = ["ngspice", "-b", "deck.sp"]
-    init = ["set num_threads=1"]
+    # run ngspice in the same compatibility mode as the sign-off runs
+    init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
     if args.seed is not None:
         init.append(f"set rndseed={args.seed}")
     (run / ".spiceinit").write_text("\n".join(init) + "\n")

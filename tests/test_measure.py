@@ -157,6 +157,14 @@ def test_command_fails_without_figure():
     assert "measure quiescent" in result.stderr
 
 
+def test_command_fails_on_node_outside_rails():
+    result = subprocess.run([sys.executable, "-m", "measure", "quiescent", str(CASES / "quiescent_false_tap.dat")],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "outside the rails" in result.stderr
+    assert "=" not in result.stdout
+
+
 def test_command_prints_figure():
     result = subprocess.run([sys.executable, "-m", "measure", "dip", str(CASES / "dip_known.dat")],
                             cwd=ROOT, capture_output=True, text=True)

@@ -9,7 +9,17 @@ HERE = pathlib.Path(__file__).resolve().parent
 VDD = 1.8
 
 
-def write(name, columns):
+def write(name, columns, false_node=None):
+    supply = columns.get("v(vdd)", columns.get("v(supply)"))
+    prefix = "v(" if name.startswith("startup") else "v(xdut."
+    rails = {"vtap": 0.4 * supply, "vref": 0.6 * np.ones_like(supply), "vbp": np.maximum(supply - 0.45, 0.0)}
+    for node, values in rails.items():
+        if node == "vtap" and name.startswith("startup"):
+            continue
+        columns.setdefault(f"{prefix}{node})", values)
+    if false_node is not None:
+        columns[f"{prefix}{false_node})"] = columns[f"{prefix}{false_node})"] + np.where(
+            np.arange(supply.size) > supply.size // 2, 5.3e3, 0.0)
     names = list(columns)
     data = np.column_stack([columns[key] for key in names])
     lines = [" ".join(names)] + [" ".join(f"{value:.7g}" for value in row) for row in data]
@@ -53,11 +63,12 @@ def threshold_case(name, fall_level, rise_level, fall_window=None, rise_window=N
     write(name, {"time": time, "v(vdd)": supply, "v(xdut.good)": good})
 
 
-def quiescent_case(name, current, released=True):
+def quiescent_case(name, current, released=True, false_node=None):
     time = np.linspace(0, 1e-3, 2001)
     supply = pwl(time, [(0, 0), (20e-6, VDD), (1e-3, VDD)])
     reset = logic(VDD, time > (300e-6 if released else 2e-3))
-    write(name, {"time": time, "v(vdd)": supply, "v(rst_n)": reset, "i(vsupply)": -current * np.ones_like(time)})
+    write(name, {"time": time, "v(vdd)": supply, "v(rst_n)": reset, "i(vsupply)": -current * np.ones_like(time)},
+          false_node)
 
 
 def dip_case(name, assert_at, bump=0.0, released=True):
@@ -125,6 +136,7 @@ def main():
     threshold_case("threshold_fast.dat", 1.470, 1.540, fall_window=1.500)
     quiescent_case("quiescent_known.dat", 0.42e-6)
     quiescent_case("quiescent_held.dat", 0.42e-6, released=False)
+    quiescent_case("quiescent_false_tap.dat", 0.42e-6, false_node="vtap")
     dip_case("dip_known.dat", 24e-6)
     dip_case("dip_late_release.dat", 24e-6, bump=0.5)
     dip_case("dip_never_released.dat", 24e-6, released=False)
