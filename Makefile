@@ -9,7 +9,7 @@ NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all netlist main test signoff lock-copy block clean
+.PHONY: all deps netlist main test lock-copy block clean
 
 all: netlist
 
@@ -22,8 +22,12 @@ build/xschem/%.spice: xschem/%.sch
 	  -o build/xschem -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
+# python packages of the measurements
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 # whole monitor at typical
-main: netlist
+main: deps netlist
 	signoff sim signoff/eritrip.toml function --corner tt
 
 # refresh the project copy of the locked limits
@@ -34,7 +38,7 @@ lock-copy:
 block: netlist
 	$(PYTHON) scripts/blockbench.py $(DECK) --corner $(CORNER)
 
-test: netlist
+test: deps netlist
 	$(PYTHON) -m pytest -v tests
 	signoff run signoff/eritrip.toml
 

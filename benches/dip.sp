@@ -1,6 +1,9 @@
 * Eritrip supply dip testbench
 .include $ROOT/spice/eritrip.spice
 
+* tight truncation error keeps the divider out of its false high-voltage solution
+.option trtol=1
+
 * settled at 1.8 V, then 1.35 V with a 1 us edge
 vsupply supply 0 pwl(0 1.8 20u 1.8 21u 1.35 60u 1.35)
 rsupply supply vdd 10

@@ -1,6 +1,9 @@
 * Eritrip whole-monitor function testbench
 .include $ROOT/spice/eritrip.spice
 
+* tight truncation error keeps the divider out of its false high-voltage solution
+.option trtol=1
+
 * power-up, 1.35 V dip, slow fall to 1.0 V held 300 us, slow rise
 vsupply supply 0 pwl(0 0 20u {vdd} 1000u {vdd} 1001u 1.35 1050u 1.35 1051u {vdd}
 + 1800u {vdd} 2200u 1.0 2500u 1.0 2900u {vdd} 3700u {vdd})

@@ -1,6 +1,9 @@
 * Eritrip power-on reset testbench
 .include $ROOT/spice/eritrip.spice
 
+* tight truncation error keeps the divider out of its false high-voltage solution
+.option trtol=1
+
 .param ramp_time=20u
 .param t_end={ramp_time+800u}
 

@@ -1,6 +1,9 @@
 * Eritrip power-up to a held level testbench
 .include $ROOT/spice/eritrip.spice
 
+* tight truncation error keeps the divider out of its false high-voltage solution
+.option trtol=1
+
 .param stall_level=1.40
 
 * 20 us ramp from 0 V to the held level through 10 Ohm

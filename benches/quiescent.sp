@@ -1,6 +1,9 @@
 * Eritrip quiescent current testbench
 .include $ROOT/spice/eritrip.spice
 
+* tight truncation error keeps the divider out of its false high-voltage solution
+.option trtol=1
+
 * supply through 10 Ohm
 vsupply supply 0 pwl(0 0 20u {vdd})
 rsupply supply vdd 10

@@ -1,6 +1,9 @@
 * Eritrip supply ripple testbench
 .include $ROOT/spice/eritrip.spice
 
+* tight truncation error keeps the divider out of its false high-voltage solution
+.option trtol=1
+
 * 1.70 V with 100 mVpp at 10 MHz from 10 us to 60 us
 vsupply supply mid dc 1.70
 vripple mid 0 sin(0 0.05 10meg 10u)

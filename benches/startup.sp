@@ -1,6 +1,12 @@
 * Eritrip bias start-up testbench
 .include $ROOT/spice/eritrip.spice
 
+* tight truncation error keeps the divider out of its false high-voltage solution
+.option trtol=1
+
+* gear integration, because trapezoidal steps leave the supply current ringing point to point
+.option method=gear
+
 .param ramp_time=20u
 .param t_end={ramp_time+1.05m}
 

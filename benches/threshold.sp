@@ -1,6 +1,9 @@
 * Eritrip threshold testbench
 .include $ROOT/spice/eritrip.spice
 
+* tight truncation error keeps the divider out of its false high-voltage solution
+.option trtol=1
+
 .param fast_rate=2e3 slow_rate=200
 .param t_release=1000u level_high=1.30 level_low=1.30 level_bottom=1.27
 .param rise_top={max(vdd,1.75)}
@@ -22,8 +25,9 @@ rtrim0 trim0 0 1k
 rtrim1 trim1 0 1k
 rtrim2 trim2 vdd 1k
 
-* stop time as a node voltage for the control script
+* stop time and ramp bottom as node voltages for the control script
 vend end_time 0 {t_end}
+vbottom bottom_time 0 {t_bottom}
 
 xdut vdd 0 trim0 trim1 trim2 rst_n eritrip
 cload rst_n 0 1p
@@ -31,7 +35,7 @@ cload rst_n 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(rst_n) v(xdut.good) v(end_time) v(xdut.vtap) v(xdut.vref) v(xdut.vbp)
+save v(vdd) v(rst_n) v(xdut.good) v(end_time) v(bottom_time) v(xdut.vtap) v(xdut.vref) v(xdut.vbp)
 
 * locate both edges with fast ramps
 op
@@ -42,17 +46,18 @@ let good_offset = v(xdut.good) - 0.5*v(vdd)
 let release_offset = v(rst_n) - 0.9*v(vdd)
 meas tran t_power_release when release_offset=0 rise=1
 meas tran t_fast_fall when good_offset=0 fall=1 td=$&t_power_release
-meas tran t_fast_rise when good_offset=0 rise=1 td=$&t_fast_fall
+let ramp_bottom = v(bottom_time)[0]
+meas tran t_fast_rise when good_offset=0 rise=1 td=$&ramp_bottom
 meas tran fast_fall find supply_level at=$&t_fast_fall
 meas tran fast_rise find supply_level at=$&t_fast_rise
 
-* cross a 30 mV window slowly at each edge
+* cross a 30 mV window slowly at each edge, placed on the side where the fast pass lags
 let window_release = t_power_release + 20u
-let window_high = fast_fall + 0.020
-let window_low = fast_fall - 0.010
+let window_high = fast_fall + 0.025
+let window_low = fast_fall - 0.005
 let window_bottom = window_low - 0.030
-let window_rise_low = fast_rise - 0.020
-let window_rise_high = fast_rise + 0.010
+let window_rise_low = fast_rise - 0.025
+let window_rise_high = fast_rise + 0.005
 alterparam t_release=$&window_release
 alterparam level_high=$&window_high
 alterparam level_low=$&window_low

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .waveform import MeasurementError, crossings
+from .waveform import MeasurementError, crossings, first_crossing
 
 SUPPLY = "v(vdd)"
 RESET = "v(rst_n)"
@@ -14,6 +14,8 @@ ASSERTED = 0.1
 LOWEST_FALLING = 1.45
 LOWEST_RISING = 1.47
 SETTLE = 10e-6
+DIP_START = 1000e-6
+DIP_END = 1051e-6
 
 # check times of the stimulus and the reset state due at each (True is released)
 CHECKS = (
@@ -51,6 +53,22 @@ def hold_windows(waveform):
     return windows
 
 
+def reset_timing(waveform):
+    """Release after power-up, and assertion and release around the 1.35 V dip, in us."""
+    released = crossings(waveform.time, waveform[RESET] - 0.9 * waveform[SUPPLY], 0.0, +1)
+    if released.size == 0:
+        raise MeasurementError(f"{waveform.source}: reset is never released")
+    asserted = first_crossing(waveform, RESET, ASSERTED, -1, after=DIP_START)
+    after_dip = released[released > DIP_END]
+    if after_dip.size == 0:
+        raise MeasurementError(f"{waveform.source}: reset is not released after the dip")
+    return {
+        "power_up_release": float(released[0]) * 1e6,
+        "dip_assert": (asserted - DIP_START) * 1e6,
+        "dip_release": (float(after_dip[0]) - DIP_END) * 1e6,
+    }
+
+
 def measure(waveform):
     errors = state_errors(waveform)
     margins = []
@@ -63,7 +81,7 @@ def measure(waveform):
             margins.append(float(np.min(reference - tap)))
     if not margins:
         raise MeasurementError(f"{waveform.source}: the supply never falls below {LOWEST_FALLING} V")
-    return {"errors": errors, "vref_margin": 1e3 * min(margins)}
+    return {"errors": errors, "vref_margin": 1e3 * min(margins), **reset_timing(waveform)}
 
 
 SIGNALS = (SUPPLY, RESET, REFERENCE, TAP)

@@ -1,5 +1,7 @@
 """Bias current after a supply ramp."""
 
+import numpy as np
+
 from .waveform import MeasurementError
 
 SUPPLY = "v(vdd)"
@@ -8,14 +10,24 @@ RAMP_END = "v(ramp_end)"
 EARLY = 50e-6
 LATE = 1.05e-3
 NO_START = 5e-9
+AVERAGE = 5e-6
+
+
+def average_current(waveform, when):
+    """Supply current of the bias cell averaged over a short span centred on when."""
+    start, stop = when - AVERAGE / 2, when + AVERAGE / 2
+    if stop > waveform.time[-1]:
+        start, stop = waveform.time[-1] - AVERAGE, waveform.time[-1]
+    times, current = waveform.window(CURRENT, start, stop)
+    return float(np.trapezoid(current, times) / (stop - start))
 
 
 def measure(waveform):
     ramp_end = float(waveform[RAMP_END][0])
     if ramp_end <= 0:
         raise MeasurementError(f"{waveform.source}: ramp end of {ramp_end:g} s")
-    early = waveform.at(CURRENT, ramp_end + EARLY)
-    late = waveform.at(CURRENT, ramp_end + LATE)
+    early = average_current(waveform, ramp_end + EARLY)
+    late = average_current(waveform, ramp_end + LATE)
     ratio = 0.0 if late < NO_START else early / late
     return {"ibias_ratio": ratio, "ibias_settled": late * 1e9}
 

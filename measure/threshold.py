@@ -1,7 +1,5 @@
 """Trip points of the threshold testbench."""
 
-import numpy as np
-
 from .waveform import MeasurementError, crossings
 
 SUPPLY = "v(vdd)"
@@ -9,6 +7,7 @@ GOOD = "v(xdut.good)"
 
 # a crossing on a faster slope than this missed the slow window
 WINDOW_RATE_LIMIT = 500.0
+RATE_SPAN = 5e-6
 
 
 def _edge(waveform, direction):
@@ -32,9 +31,11 @@ def measure(waveform):
         raise MeasurementError(f"{waveform.source}: good has no falling edge before its last rise")
     fall = falls[-1]
 
-    slope = np.gradient(supply, waveform.time)
+    # take the ramp rate over a span, so the supply step of the switching current does not count
+    first, last = float(waveform.time[0]), float(waveform.time[-1])
     for name, when in (("falling", fall), ("rising", rise)):
-        rate = abs(float(np.interp(when, waveform.time, slope)))
+        early, late = max(first, when - RATE_SPAN), min(last, when + RATE_SPAN)
+        rate = abs(waveform.at(SUPPLY, late) - waveform.at(SUPPLY, early)) / (late - early)
         if rate > WINDOW_RATE_LIMIT:
             raise MeasurementError(
                 f"{waveform.source}: {name} edge at {rate / 1e3:.3g} V/ms lies outside the slow window")

@@ -108,6 +108,13 @@ def test_function_clean_sequence():
     assert figures["vref_margin"] == pytest.approx(50.0, abs=0.5)
 
 
+def test_function_reset_timing():
+    figures = function.measure(load("function_known.dat", function))
+    assert figures["power_up_release"] == pytest.approx(300.0, abs=1.0)
+    assert figures["dip_assert"] == pytest.approx(1.0, abs=0.6)
+    assert figures["dip_release"] == pytest.approx(249.0, abs=1.0)
+
+
 def test_function_catches_release_between_check_times():
     figures = function.measure(load("function_false_release.dat", function))
     assert figures["errors"] == 1

@@ -1,0 +1,66 @@
+# Eritrip
+
+Eritrip is a microwatt brown-out and power-on-reset monitor for the 1.8 V analog domain of an optical-link transceiver, on SKY130. It holds the laser driver and SerDes in reset (rst_n low) while the supply is below 1.50 V and for a release delay after it rises above, and it draws about 0.4 uA. A res_xhigh_po divider scales the supply by 0.4. A weak-inversion two-stage Miller comparator compares the tap with a 0.6 V reference made from one pnp_05v5 and two PTAT currents, without an amplifier. A self-biased beta multiplier feeds every block through one PMOS gate line. The comparator's decision starts a current-starved release delay, and reset asserts at once on a falling supply, bypassing the delay. While reset is asserted, the divider is held in its rising ratio, which gives the hysteresis.
+
+```
+ vdd ─┬───────────────┬──────────────────┬──────────────────────┐
+      │               │                  │                      │
+ ┌────┴─────┐  vtap ┌─┴──────────┐ good ┌┴────────────────────┐ │
+ │ divider  ├──────►│+ comparator├─────►│ delay               ├─┼──► rst_n
+ │ trim[2:0]│       │            ├─bad─►│ starved charge,     │ │
+ │ hyst  ◄──┼──┐    │            │      │ ramp trigger,       │ │
+ └──────────┘  │ ┌─►│-           │      │ good AND ready AND  │ │
+               │ │  └─────▲──────┘      │ delayed             │ │
+               └─┼────────┼─────── rst ─┤                     │ │
+            vref │        │ vbp         └───▲────────▲────────┘ │
+         ┌───────┴───┐  ┌─┴──────────────────┴──┐     │ ready    │
+         │ reference ◄──┤ bias: beta multiplier, ├─────┘          │
+         │ pnp, R1 R2│vbp│ start-up, ready      ├────────────────┘
+         └───────────┘  └────────────────────────┘
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up
+
+You need ngspice, xschem, the sky130A PDK under `$PDK_ROOT` and the `signoff` command on the machine. On a fresh machine these two commands do all the set-up:
+
+| Command | What it does |
+|---|---|
+| `make main` | installs the Python packages, netlists the cells and runs the whole monitor at typical (the function testbench), printing its reset timing |
+| `make test` | installs the Python packages, netlists the cells, runs the measurement tests with pytest, then `signoff run signoff/eritrip.toml`, whole |
+
+`signoff` is the project's sign-off tool, and the project needs it. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd | supply | monitored 1.8 V analog supply, which also powers the monitor |
+| vss | ground | analog ground |
+| trim0, trim1, trim2 | input, static | threshold trim, each step raises the threshold by about 16 mV, and the nominal code 3'b100 gives 1.50 V at typical |
+| rst_n | output | active-low reset, valid from vdd = 1.0 V |
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `xschem/` | the five leaf cells as xschem schematics |
+| `spice/eritrip.spice` | the top level, hand-written SPICE |
+| `benches/` | one ngspice deck for each testbench of the sign-off configuration |
+| `benches/blocks/` | block testbenches, run with `make block DECK=benches/blocks/NAME.sp CORNER=tt` |
+| `measure/` | the measurements, run as each testbench's post script on the waveforms its deck writes |
+| `tests/` | pytest tests of the measurements on synthetic waveforms in `tests/cases/`, made by `tests/cases/make_cases.py` |
+| `tests/faults/` | planted faults, each a patch applied to a copy of the project |
+| `signoff/` | the sign-off configuration, the project copy of the locked limits and the pending list |
+| `doc/` | design review table and design notes |
+
+## Testbenches
+
+BENCH_TABLE
+
+Each testbench drives the supply through 10 Ohm, drives the trim pins through 1 kOhm and loads rst_n with 1 pF. Reset counts as asserted below 0.1 V and as released above 90 % of vdd. The dip and ripple testbenches start from the settled operating point, and their post scripts fail the run unless reset is released at the start. Every post script also fails a run in which vtap, vref or vbp leaves the rails, which is how a false operating point of the resistor model shows.
+
+The decks set trtol = 1. With the default, the divider's res_xhigh_po model can jump to its false solution at hundreds of volts during the start-up kick (see the design notes).
