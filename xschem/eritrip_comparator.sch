@@ -26,7 +26,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M1
-W=16
+W=32
 L=8
 nf=1
 mult=1
@@ -40,7 +40,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=M2
-W=16
+W=32
 L=8
 nf=1
 mult=1
@@ -54,7 +54,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M3
-W=4
+W=1.2
 L=8
 nf=1
 mult=1
@@ -68,7 +68,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M4
-W=4
+W=1.2
 L=8
 nf=1
 mult=1
@@ -96,7 +96,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M6
-W=4
+W=1.2
 L=8
 nf=1
 mult=1
@@ -109,7 +109,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 650 -200 0 0 {name=Cc model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 -400 0 0 {name=M9
 W=4
 L=8
@@ -125,7 +124,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1250 -200 0 0 {name=M10
-W=4
+W=0.84
 L=8
 nf=1
 mult=1
@@ -139,7 +138,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1250 0 0 0 {name=M11
-W=4
+W=0.42
 L=8
 nf=1
 mult=1
@@ -153,7 +152,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1650 -200 0 0 {name=M8
-W=4
+W=0.42
 L=8
 nf=1
 mult=1
@@ -167,7 +166,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1650 0 0 0 {name=M16
-W=4
+W=0.42
 L=8
 nf=1
 mult=1
@@ -181,8 +180,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -400 0 0 {name=M13
-W=1
-L=1
+W=0.6
+L=0.7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -294,7 +293,6 @@ C {lab_pin.sym} 820 -30 0 0 {name=l25 sig_type=std_logic lab=out2}
 C {lab_pin.sym} 820 30 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 780 0 0 0 {name=l27 sig_type=std_logic lab=out1}
 C {lab_pin.sym} 820 0 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 650 -230 0 0 {name=l29 sig_type=std_logic lab=out1}
 C {lab_pin.sym} 650 -170 0 0 {name=l30 sig_type=std_logic lab=out2}
 C {lab_pin.sym} 1270 -370 0 0 {name=l31 sig_type=std_logic lab=clamp}
 C {lab_pin.sym} 1270 -430 0 0 {name=l32 sig_type=std_logic lab=vdd}
@@ -345,18 +343,17 @@ C {lab_pin.sym} 640 330 0 0 {name=l76 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 270 0 0 {name=l77 sig_type=std_logic lab=stack}
 C {lab_pin.sym} 800 330 0 0 {name=l78 sig_type=std_logic lab=vss}
 T {tail 100 nA, ten vbp units merged} 60 -420 0 0 0.2 0.2 {}
-T {W=16 L=8 for about 1.6 mV pair offset sigma} 60 -220 0 0 0.2 0.2 {}
+T {W=32 L=8 keeps the pair share of offset sigma near 0.8 mV} 60 -220 0 0 0.2 0.2 {}
 T {well on tail to keep supply off the inputs} 460 -220 0 0 0.2 0.2 {}
-T {mirror load, L=8 like M6} 60 -20 0 0 0.2 0.2 {}
+T {mirror load, W=1.2 L=8 like M6, small to keep out1 light} 60 -20 0 0 0.2 0.2 {}
 T {50 nA, five vbp units merged} 860 -420 0 0 0.2 0.2 {}
 T {(W/L)6/(W/L)4 = 2 (W/L)7/(W/L)5, so (W/L)6 = (W/L)4 at I7 = I5/2} 860 -20 0 0 0.2 0.2 {}
-T {small, so Miller slew is short} 690 -220 0 0 0.2 0.2 {}
 T {one vbp unit} 1310 -420 0 0 0.2 0.2 {}
-T {replica of M8} 1310 -220 0 0 0.2 0.2 {}
-T {replica of M6} 1310 -20 0 0 0.2 0.2 {}
+T {W=0.84, twice M8, so the low clamp sits near 100 mV under M6 turn-on} 1310 -220 0 0 0.2 0.2 {}
+T {M6 replica at 10 nA, W=0.42 puts it near the current density of M6} 1310 -20 0 0 0.2 0.2 {}
 T {holds out1 near 100 mV below M6 turn-on} 1710 -220 0 0 0.2 0.2 {}
 T {copy of M8 on the mirror side cancels its leakage at the trip point} 1710 -20 0 0 0.2 0.2 {}
-T {long L limits crowbar on slow out2} 2160 -420 0 0 0.2 0.2 {}
+T {W=0.6 L=0.7 puts the threshold near the out2 balance level, shorter L leaks at ff_hot} 2160 -420 0 0 0.2 0.2 {}
 T {L=1 keeps lvt leakage low when good is low} 2460 -420 0 0 0.2 0.2 {}
 T {wire-load estimate} -20 340 0 0 0.2 0.2 {}
 T {wire-load estimate} 140 340 0 0 0.2 0.2 {}
@@ -365,3 +362,145 @@ T {wire-load estimate} 460 340 0 0 0.2 0.2 {}
 T {wire-load estimate} 620 340 0 0 0.2 0.2 {}
 T {wire-load estimate} 780 340 0 0 0.2 0.2 {}
 T {Brown-out comparator} -400 -600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -200 0 0 {name=M17
+W=0.42
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 -230 0 0 {name=l101 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2820 -170 0 0 {name=l102 sig_type=std_logic lab=level}
+C {lab_pin.sym} 2780 -200 0 0 {name=l103 sig_type=std_logic lab=clamp}
+C {lab_pin.sym} 2820 -200 0 0 {name=l104 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -200 0 0 {name=M18
+W=3
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 3220 -170 0 0 {name=l105 sig_type=std_logic lab=hgate}
+C {lab_pin.sym} 3220 -230 0 0 {name=l106 sig_type=std_logic lab=level}
+C {lab_pin.sym} 3180 -200 0 0 {name=l107 sig_type=std_logic lab=hgate}
+C {lab_pin.sym} 3220 -200 0 0 {name=l108 sig_type=std_logic lab=level}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 -200 0 0 {name=M22
+W=0.42
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3620 -230 0 0 {name=l109 sig_type=std_logic lab=hgate}
+C {lab_pin.sym} 3620 -170 0 0 {name=l110 sig_type=std_logic lab=sink}
+C {lab_pin.sym} 3580 -200 0 0 {name=l111 sig_type=std_logic lab=stack}
+C {lab_pin.sym} 3620 -200 0 0 {name=l112 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 0 0 0 {name=M19
+W=0.42
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3620 -30 0 0 {name=l113 sig_type=std_logic lab=sink}
+C {lab_pin.sym} 3620 30 0 0 {name=l114 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3580 0 0 0 {name=l115 sig_type=std_logic lab=stack}
+C {lab_pin.sym} 3620 0 0 0 {name=l116 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 -200 0 0 {name=M20
+W=0.42
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 4020 -170 0 0 {name=l117 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4020 -230 0 0 {name=l118 sig_type=std_logic lab=out1}
+C {lab_pin.sym} 3980 -200 0 0 {name=l119 sig_type=std_logic lab=hgate}
+C {lab_pin.sym} 4020 -200 0 0 {name=l120 sig_type=std_logic lab=out1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4400 -200 0 0 {name=M21
+W=0.44
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 4420 -170 0 0 {name=l121 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4420 -230 0 0 {name=l122 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 4380 -200 0 0 {name=l123 sig_type=std_logic lab=hgate}
+C {lab_pin.sym} 4420 -200 0 0 {name=l124 sig_type=std_logic lab=mirror}
+C {devices/capa.sym} 960 300 0 0 {name=C7
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 960 270 0 0 {name=l125 sig_type=std_logic lab=level}
+C {lab_pin.sym} 960 330 0 0 {name=l126 sig_type=std_logic lab=vss}
+T {wire-load estimate} 940 340 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1120 300 0 0 {name=C8
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 1120 270 0 0 {name=l127 sig_type=std_logic lab=hgate}
+C {lab_pin.sym} 1120 330 0 0 {name=l128 sig_type=std_logic lab=vss}
+T {wire-load estimate} 1100 340 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1280 300 0 0 {name=C9
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 1280 270 0 0 {name=l129 sig_type=std_logic lab=sink}
+C {lab_pin.sym} 1280 330 0 0 {name=l130 sig_type=std_logic lab=vss}
+T {wire-load estimate} 1260 340 0 0 0.2 0.2 {}
+T {W=0.42, half of M10 at half its current, so level sits at the stack level} 2860 -220 0 0 0.2 0.2 {}
+T {W=3, seven times M20, about 1.5 nA in M20 at the trip point} 3260 -220 0 0 0.2 0.2 {}
+T {in series with M19, halves the bias current to about 5 nA} 3660 -220 0 0 0.2 0.2 {}
+T {copy of M11, sinks about 5 nA with M22 above it} 3660 -20 0 0 0.2 0.2 {}
+T {holds out1 near 100 mV above M6 turn-on when good is low} 4060 -220 0 0 0.2 0.2 {}
+T {W=0.44, 5 % wider than M20. Its leakage also starves M3 and lifts the out2 balance level, and the extra width cancels that shift.} 4460 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4860 -200 0 0 {name=Cc model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4860 -230 0 0 {name=l_cc_top lab=out1}
+C {lab_pin.sym} 4860 -170 0 0 {name=l_cc_bottom lab=out2}
+T {Miller capacitor at the smallest MIM size, because its Miller charge sets the decision time on a slow ramp} 4900 -220 0 0 0.2 0.2 {}
