@@ -1,8 +1,9 @@
 * Eritrip supply dip testbench
 .include $ROOT/spice/eritrip.spice
 
-* tight truncation error keeps the divider out of its false high-voltage solution
-.option trtol=1
+* gear steps, tight truncation and Newton tolerances and a 1 TOhm shunt on every node keep the
+* res_xhigh_po string out of its false solutions
+.option trtol=1 method=gear reltol=1e-4 rshunt=1e12
 
 * settled at 1.8 V, then 1.35 V with a 1 us edge
 vsupply supply 0 pwl(0 1.8 20u 1.8 21u 1.35 60u 1.35)
@@ -19,10 +20,10 @@ cload rst_n 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(rst_n) v(supply) v(xdut.vtap) v(xdut.vref) v(xdut.vbp)
+save v(vdd) v(rst_n) v(supply) v(xdut.vtap) v(xdut.vref) v(xdut.vbp) v(xdut.xdivider.trim2_top) v(xdut.xdivider.hyst_top)
 
 * start from the settled operating point
 tran 20n 60u
-wrdata dip.dat v(supply) v(vdd) v(rst_n) v(xdut.vtap) v(xdut.vref) v(xdut.vbp)
+wrdata dip.dat v(supply) v(vdd) v(rst_n) v(xdut.vtap) v(xdut.vref) v(xdut.vbp) v(xdut.xdivider.trim2_top) v(xdut.xdivider.hyst_top)
 .endc
 .end

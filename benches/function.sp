@@ -1,8 +1,9 @@
 * Eritrip whole-monitor function testbench
 .include $ROOT/spice/eritrip.spice
 
-* tight truncation error keeps the divider out of its false high-voltage solution
-.option trtol=1
+* gear steps, tight truncation and Newton tolerances and a 1 TOhm shunt on every node keep the
+* res_xhigh_po string out of its false solutions
+.option trtol=1 method=gear reltol=1e-4 rshunt=1e12
 
 * power-up, 1.35 V dip, slow fall to 1.0 V held 300 us, slow rise
 vsupply supply 0 pwl(0 0 20u {vdd} 1000u {vdd} 1001u 1.35 1050u 1.35 1051u {vdd}
@@ -20,8 +21,8 @@ cload rst_n 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(rst_n) v(xdut.vref) v(xdut.vtap) v(xdut.vbp)
+save v(vdd) v(rst_n) v(xdut.vref) v(xdut.vtap) v(xdut.vbp) v(xdut.xdivider.trim2_top) v(xdut.xdivider.hyst_top)
 tran 0.5u 3700u
-wrdata function.dat v(vdd) v(rst_n) v(xdut.vref) v(xdut.vtap) v(xdut.vbp)
+wrdata function.dat v(vdd) v(rst_n) v(xdut.vref) v(xdut.vtap) v(xdut.vbp) v(xdut.xdivider.trim2_top) v(xdut.xdivider.hyst_top)
 .endc
 .end

@@ -1,8 +1,9 @@
 * Eritrip power-on reset testbench
 .include $ROOT/spice/eritrip.spice
 
-* tight truncation error keeps the divider out of its false high-voltage solution
-.option trtol=1
+* gear steps, tight truncation and Newton tolerances and a 1 TOhm shunt on every node keep the
+* res_xhigh_po string out of its false solutions
+.option trtol=1 method=gear reltol=1e-4 rshunt=1e12
 
 .param ramp_time=20u
 .param t_end={ramp_time+800u}
@@ -25,10 +26,10 @@ vend end_time 0 {t_end}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(rst_n) v(xdut.good) v(end_time) v(xdut.vtap) v(xdut.vref) v(xdut.vbp)
+save v(vdd) v(rst_n) v(xdut.good) v(end_time) v(xdut.vtap) v(xdut.vref) v(xdut.vbp) v(xdut.xdivider.trim2_top) v(xdut.xdivider.hyst_top)
 op
 let stop_time = v(end_time)
 tran 0.5u $&stop_time
-wrdata por.dat v(vdd) v(xdut.good) v(rst_n) v(xdut.vtap) v(xdut.vref) v(xdut.vbp)
+wrdata por.dat v(vdd) v(xdut.good) v(rst_n) v(xdut.vtap) v(xdut.vref) v(xdut.vbp) v(xdut.xdivider.trim2_top) v(xdut.xdivider.hyst_top)
 .endc
 .end

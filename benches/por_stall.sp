@@ -1,8 +1,9 @@
 * Eritrip power-up to a held level testbench
 .include $ROOT/spice/eritrip.spice
 
-* tight truncation error keeps the divider out of its false high-voltage solution
-.option trtol=1
+* gear steps, tight truncation and Newton tolerances and a 1 TOhm shunt on every node keep the
+* res_xhigh_po string out of its false solutions
+.option trtol=1 method=gear reltol=1e-4 rshunt=1e12
 
 .param stall_level=1.40
 
@@ -21,8 +22,8 @@ cload rst_n 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(rst_n) v(xdut.good) v(xdut.vtap) v(xdut.vref) v(xdut.vbp)
+save v(vdd) v(rst_n) v(xdut.good) v(xdut.vtap) v(xdut.vref) v(xdut.vbp) v(xdut.xdivider.trim2_top) v(xdut.xdivider.hyst_top)
 tran 0.5u 1.2m
-wrdata por_stall.dat v(vdd) v(xdut.good) v(rst_n) v(xdut.vtap) v(xdut.vref) v(xdut.vbp)
+wrdata por_stall.dat v(vdd) v(xdut.good) v(rst_n) v(xdut.vtap) v(xdut.vref) v(xdut.vbp) v(xdut.xdivider.trim2_top) v(xdut.xdivider.hyst_top)
 .endc
 .end

@@ -1,8 +1,9 @@
 * Eritrip quiescent current testbench
 .include $ROOT/spice/eritrip.spice
 
-* tight truncation error keeps the divider out of its false high-voltage solution
-.option trtol=1
+* gear steps, tight truncation and Newton tolerances and a 1 TOhm shunt on every node keep the
+* res_xhigh_po string out of its false solutions
+.option trtol=1 method=gear reltol=1e-4 rshunt=1e12
 
 * supply through 10 Ohm
 vsupply supply 0 pwl(0 0 20u {vdd})
@@ -19,10 +20,10 @@ cload rst_n 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(rst_n) i(vsupply) v(xdut.vtap) v(xdut.vref) v(xdut.vbp)
+save v(vdd) v(rst_n) i(vsupply) v(xdut.vtap) v(xdut.vref) v(xdut.vbp) v(xdut.xdivider.trim2_top) v(xdut.xdivider.hyst_top)
 
 * power up and settle past the release delay
 tran 1u 1000u
-wrdata quiescent.dat v(vdd) v(rst_n) i(vsupply) v(xdut.vtap) v(xdut.vref) v(xdut.vbp)
+wrdata quiescent.dat v(vdd) v(rst_n) i(vsupply) v(xdut.vtap) v(xdut.vref) v(xdut.vbp) v(xdut.xdivider.trim2_top) v(xdut.xdivider.hyst_top)
 .endc
 .end

@@ -1,8 +1,9 @@
 * Eritrip supply ripple testbench
 .include $ROOT/spice/eritrip.spice
 
-* tight truncation error keeps the divider out of its false high-voltage solution
-.option trtol=1
+* gear steps, tight truncation and Newton tolerances and a 1 TOhm shunt on every node keep the
+* res_xhigh_po string out of its false solutions
+.option trtol=1 method=gear reltol=1e-4 rshunt=1e12
 
 * 1.70 V with 100 mVpp at 10 MHz from 10 us to 60 us
 vsupply supply mid dc 1.70
@@ -20,10 +21,10 @@ cload rst_n 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(rst_n) v(supply) v(xdut.vtap) v(xdut.vref) v(xdut.vbp)
+save v(vdd) v(rst_n) v(supply) v(xdut.vtap) v(xdut.vref) v(xdut.vbp) v(xdut.xdivider.trim2_top) v(xdut.xdivider.hyst_top)
 
 * start from the settled operating point at 1.70 V
 tran 5n 60u
-wrdata ripple.dat v(supply) v(vdd) v(rst_n) v(xdut.vtap) v(xdut.vref) v(xdut.vbp)
+wrdata ripple.dat v(supply) v(vdd) v(rst_n) v(xdut.vtap) v(xdut.vref) v(xdut.vbp) v(xdut.xdivider.trim2_top) v(xdut.xdivider.hyst_top)
 .endc
 .end

@@ -1,11 +1,10 @@
 * Eritrip bias start-up testbench
 .include $ROOT/spice/eritrip.spice
 
-* tight truncation error keeps the divider out of its false high-voltage solution
-.option trtol=1
-
-* gear integration, because trapezoidal steps leave the supply current ringing point to point
-.option method=gear
+* gear steps, tight truncation and Newton tolerances and a 1 TOhm shunt on every node keep the
+* res_xhigh_po string out of its false solutions,
+* and trapezoidal steps leave the supply current ringing point to point
+.option trtol=1 method=gear reltol=1e-4 rshunt=1e12
 
 .param ramp_time=20u
 .param t_end={ramp_time+1.05m}
@@ -30,10 +29,10 @@ vramp ramp_end 0 {ramp_time}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) i(vbias) v(end_time) v(ramp_end) v(vref) v(vbp)
+save v(vdd) i(vbias) v(end_time) v(ramp_end) v(vref) v(vbp) v(xdivider.trim2_top) v(xdivider.hyst_top)
 op
 let stop_time = v(end_time)
 tran 0.5u $&stop_time
-wrdata startup.dat v(vdd) i(vbias) v(ramp_end) v(vref) v(vbp)
+wrdata startup.dat v(vdd) i(vbias) v(ramp_end) v(vref) v(vbp) v(xdivider.trim2_top) v(xdivider.hyst_top)
 .endc
 .end

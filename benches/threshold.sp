@@ -1,11 +1,12 @@
 * Eritrip threshold testbench
 .include $ROOT/spice/eritrip.spice
 
-* tight truncation error keeps the divider out of its false high-voltage solution
-.option trtol=1
+* gear steps, tight truncation and Newton tolerances and a 1 TOhm shunt on every node keep the
+* res_xhigh_po string out of its false solutions
+.option trtol=1 method=gear reltol=1e-4 rshunt=1e12
 
 .param fast_rate=2e3 slow_rate=200
-.param t_release=1000u level_high=1.30 level_low=1.30 level_bottom=1.27
+.param t_release=800u level_high=1.30 level_low=1.30 level_bottom=1.27
 .param rise_top={max(vdd,1.75)}
 .param rise_low={rise_top-0.02} rise_high={rise_top-0.01}
 .param t_high={t_release+(vdd-level_high)/fast_rate}
@@ -35,7 +36,7 @@ cload rst_n 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(rst_n) v(xdut.good) v(end_time) v(bottom_time) v(xdut.vtap) v(xdut.vref) v(xdut.vbp)
+save v(vdd) v(rst_n) v(xdut.good) v(end_time) v(bottom_time) v(xdut.vtap) v(xdut.vref) v(xdut.vbp) v(xdut.xdivider.trim2_top) v(xdut.xdivider.hyst_top)
 
 * locate both edges with fast ramps
 op
@@ -68,6 +69,6 @@ reset
 op
 let stop_time = v(end_time)
 tran 1u $&stop_time
-wrdata threshold.dat v(vdd) v(xdut.good) v(xdut.vtap) v(xdut.vref) v(xdut.vbp)
+wrdata threshold.dat v(vdd) v(xdut.good) v(xdut.vtap) v(xdut.vref) v(xdut.vbp) v(xdut.xdivider.trim2_top) v(xdut.xdivider.hyst_top)
 .endc
 .end

@@ -8,8 +8,9 @@ import sys
 from . import dip, function, por, quiescent, ripple, startup, threshold
 from .waveform import MeasurementError, check_rails, read, report
 
-MONITOR_NODES = ("v(xdut.vtap)", "v(xdut.vref)", "v(xdut.vbp)")
-BLOCK_NODES = ("v(vref)", "v(vbp)")
+MONITOR_NODES = ("v(xdut.vtap)", "v(xdut.vref)", "v(xdut.vbp)",
+                 "v(xdut.xdivider.trim2_top)", "v(xdut.xdivider.hyst_top)")
+BLOCK_NODES = ("v(vref)", "v(vbp)", "v(xdivider.trim2_top)", "v(xdivider.hyst_top)")
 
 BENCHES = {
     "threshold": (threshold.SIGNALS, threshold.measure),

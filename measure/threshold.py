@@ -10,35 +10,33 @@ WINDOW_RATE_LIMIT = 500.0
 RATE_SPAN = 5e-6
 
 
-def _edge(waveform, direction):
-    time, supply = waveform.time, waveform[SUPPLY]
-    times = crossings(time, waveform[GOOD] - 0.5 * supply, 0.0, direction)
-    if times.size == 0:
-        edge = "rises" if direction > 0 else "falls"
-        raise MeasurementError(f"{waveform.source}: good never {edge}")
-    return times
+def _rate(waveform, when):
+    """Ramp rate of the supply over a span, so the step of the switching current does not count."""
+    first, last = float(waveform.time[0]), float(waveform.time[-1])
+    early, late = max(first, when - RATE_SPAN), min(last, when + RATE_SPAN)
+    return (waveform.at(SUPPLY, late) - waveform.at(SUPPLY, early)) / (late - early)
 
 
 def measure(waveform):
-    supply = waveform[SUPPLY]
-    rises = _edge(waveform, +1)
-    falls = _edge(waveform, -1)
+    offset = waveform[GOOD] - 0.5 * waveform[SUPPLY]
 
-    # take the last falling edge before the last rising edge
-    rise = rises[-1]
-    falls = falls[falls < rise]
-    if falls.size == 0:
-        raise MeasurementError(f"{waveform.source}: good has no falling edge before its last rise")
-    fall = falls[-1]
+    # take the first falling edge on the slow part of a falling ramp
+    falls = [when for when in crossings(waveform.time, offset, 0.0, -1)
+             if -WINDOW_RATE_LIMIT <= _rate(waveform, when) < 0]
+    if not falls:
+        raise MeasurementError(f"{waveform.source}: good has no falling edge in the slow window")
+    fall = falls[0]
 
-    # take the ramp rate over a span, so the supply step of the switching current does not count
-    first, last = float(waveform.time[0]), float(waveform.time[-1])
-    for name, when in (("falling", fall), ("rising", rise)):
-        early, late = max(first, when - RATE_SPAN), min(last, when + RATE_SPAN)
-        rate = abs(waveform.at(SUPPLY, late) - waveform.at(SUPPLY, early)) / (late - early)
-        if rate > WINDOW_RATE_LIMIT:
-            raise MeasurementError(
-                f"{waveform.source}: {name} edge at {rate / 1e3:.3g} V/ms lies outside the slow window")
+    # take the first rising edge after it, which must lie on the slow window too
+    rises = crossings(waveform.time, offset, 0.0, +1)
+    rises = rises[rises > fall]
+    if rises.size == 0:
+        raise MeasurementError(f"{waveform.source}: good never rises after its falling edge")
+    rise = float(rises[0])
+    rate = _rate(waveform, rise)
+    if not 0 < rate <= WINDOW_RATE_LIMIT:
+        raise MeasurementError(
+            f"{waveform.source}: rising edge at {rate / 1e3:.3g} V/ms lies outside the slow window")
 
     vth_fall = waveform.at(SUPPLY, fall)
     vth_rise = waveform.at(SUPPLY, rise)

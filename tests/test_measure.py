@@ -33,6 +33,12 @@ def test_threshold_swapped_edges_give_negative_hysteresis():
     assert figures["hysteresis"] == pytest.approx(-20.0, abs=1.0)
 
 
+def test_threshold_takes_first_edge_through_chatter():
+    figures = threshold.measure(load("threshold_chatter.dat", threshold))
+    assert figures["vth_fall"] == pytest.approx(1.500, abs=0.5e-3)
+    assert figures["vth_rise"] == pytest.approx(1.540, abs=0.5e-3)
+
+
 def test_threshold_crossing_outside_slow_window_fails():
     with pytest.raises(MeasurementError, match="slow window"):
         threshold.measure(load("threshold_fast.dat", threshold))
@@ -164,8 +170,9 @@ def test_command_fails_without_figure():
     assert "measure quiescent" in result.stderr
 
 
-def test_command_fails_on_node_outside_rails():
-    result = subprocess.run([sys.executable, "-m", "measure", "quiescent", str(CASES / "quiescent_false_tap.dat")],
+@pytest.mark.parametrize("name", ["quiescent_false_tap.dat", "quiescent_false_string.dat"])
+def test_command_fails_on_node_outside_rails(name):
+    result = subprocess.run([sys.executable, "-m", "measure", "quiescent", str(CASES / name)],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
     assert "outside the rails" in result.stderr

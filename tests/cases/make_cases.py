@@ -12,14 +12,16 @@ VDD = 1.8
 def write(name, columns, false_node=None):
     supply = columns.get("v(vdd)", columns.get("v(supply)"))
     prefix = "v(" if name.startswith("startup") else "v(xdut."
-    rails = {"vtap": 0.4 * supply, "vref": 0.6 * np.ones_like(supply), "vbp": np.maximum(supply - 0.45, 0.0)}
+    rails = {"vtap": 0.4 * supply, "vref": 0.6 * np.ones_like(supply), "vbp": np.maximum(supply - 0.45, 0.0),
+             "xdivider.trim2_top": 0.03 * supply, "xdivider.hyst_top": 0.01 * supply}
     for node, values in rails.items():
         if node == "vtap" and name.startswith("startup"):
             continue
         columns.setdefault(f"{prefix}{node})", values)
     if false_node is not None:
+        shift = 5.3e3 if false_node == "vtap" else -0.57
         columns[f"{prefix}{false_node})"] = columns[f"{prefix}{false_node})"] + np.where(
-            np.arange(supply.size) > supply.size // 2, 5.3e3, 0.0)
+            np.arange(supply.size) > supply.size // 2, shift, 0.0)
     names = list(columns)
     data = np.column_stack([columns[key] for key in names])
     lines = [" ".join(names)] + [" ".join(f"{value:.7g}" for value in row) for row in data]
@@ -36,7 +38,7 @@ def logic(high, condition):
     return np.where(condition, high, 0.0)
 
 
-def threshold_case(name, fall_level, rise_level, fall_window=None, rise_window=None, slow_rate=200.0):
+def threshold_case(name, fall_level, rise_level, fall_window=None, rise_window=None, slow_rate=200.0, chatter=False):
     fast = 2e3
     fall_window = fall_level if fall_window is None else fall_window
     rise_window = rise_level if rise_window is None else rise_window
@@ -59,6 +61,9 @@ def threshold_case(name, fall_level, rise_level, fall_window=None, rise_window=N
         if fell and not rose and supply[index] > rise_level and supply[index] > supply[index - 1]:
             rose = True
         high[index] = not fell or rose
+    if chatter:
+        first_rise = int(np.argmax(np.diff(high.astype(int)) > 0)) + 1
+        high[first_rise + 10:first_rise + 30] = False
     good = np.where(high, supply, 0.0)
     write(name, {"time": time, "v(vdd)": supply, "v(xdut.good)": good})
 
@@ -133,10 +138,12 @@ def startup_case(name, early_share, settled, ramp=20e-6):
 def main():
     threshold_case("threshold_known.dat", 1.500, 1.540)
     threshold_case("threshold_swapped.dat", 1.520, 1.500)
+    threshold_case("threshold_chatter.dat", 1.500, 1.540, chatter=True)
     threshold_case("threshold_fast.dat", 1.470, 1.540, fall_window=1.500)
     quiescent_case("quiescent_known.dat", 0.42e-6)
     quiescent_case("quiescent_held.dat", 0.42e-6, released=False)
     quiescent_case("quiescent_false_tap.dat", 0.42e-6, false_node="vtap")
+    quiescent_case("quiescent_false_string.dat", 0.42e-6, false_node="xdivider.hyst_top")
     dip_case("dip_known.dat", 24e-6)
     dip_case("dip_late_release.dat", 24e-6, bump=0.5)
     dip_case("dip_never_released.dat", 24e-6, released=False)
