@@ -1,9 +1,9 @@
 * Eritrip supply dip testbench
 .include $ROOT/spice/eritrip.spice
 
-* gear steps, tight truncation and Newton tolerances and a 1 TOhm shunt on every node keep the
+* gear steps with tight truncation and Newton tolerances keep the
 * res_xhigh_po string out of its false solutions
-.option trtol=1 method=gear reltol=1e-4 rshunt=1e12
+.option trtol=1 method=gear reltol=1e-4
 
 * settled at 1.8 V, then 1.35 V with a 1 us edge
 vsupply supply 0 pwl(0 1.8 20u 1.8 21u 1.35 60u 1.35)

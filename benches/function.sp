@@ -1,9 +1,9 @@
 * Eritrip whole-monitor function testbench
 .include $ROOT/spice/eritrip.spice
 
-* gear steps, tight truncation and Newton tolerances and a 1 TOhm shunt on every node keep the
+* gear steps with tight truncation and Newton tolerances keep the
 * res_xhigh_po string out of its false solutions
-.option trtol=1 method=gear reltol=1e-4 rshunt=1e12
+.option trtol=1 method=gear reltol=1e-4
 
 * power-up, 1.35 V dip, slow fall to 1.0 V held 300 us, slow rise
 vsupply supply 0 pwl(0 0 20u {vdd} 1000u {vdd} 1001u 1.35 1050u 1.35 1051u {vdd}

@@ -1,9 +1,9 @@
 * Eritrip power-on reset testbench
 .include $ROOT/spice/eritrip.spice
 
-* gear steps, tight truncation and Newton tolerances and a 1 TOhm shunt on every node keep the
+* gear steps with tight truncation and Newton tolerances keep the
 * res_xhigh_po string out of its false solutions
-.option trtol=1 method=gear reltol=1e-4 rshunt=1e12
+.option trtol=1 method=gear reltol=1e-4
 
 .param ramp_time=20u
 .param t_end={ramp_time+800u}

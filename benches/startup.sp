@@ -1,10 +1,10 @@
 * Eritrip bias start-up testbench
 .include $ROOT/spice/eritrip.spice
 
-* gear steps, tight truncation and Newton tolerances and a 1 TOhm shunt on every node keep the
+* gear steps with tight truncation and Newton tolerances keep the
 * res_xhigh_po string out of its false solutions,
 * and trapezoidal steps leave the supply current ringing point to point
-.option trtol=1 method=gear reltol=1e-4 rshunt=1e12
+.option trtol=1 method=gear reltol=1e-4
 
 .param ramp_time=20u
 .param t_end={ramp_time+1.05m}

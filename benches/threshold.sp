@@ -1,9 +1,9 @@
 * Eritrip threshold testbench
 .include $ROOT/spice/eritrip.spice
 
-* gear steps, tight truncation and Newton tolerances and a 1 TOhm shunt on every node keep the
+* gear steps with tight truncation and Newton tolerances keep the
 * res_xhigh_po string out of its false solutions
-.option trtol=1 method=gear reltol=1e-4 rshunt=1e12
+.option trtol=1 method=gear reltol=1e-4
 
 .param fast_rate=2e3 slow_rate=200
 .param t_release=800u level_high=1.30 level_low=1.30 level_bottom=1.27

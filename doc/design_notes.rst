@@ -31,7 +31,9 @@ A pfet_01v8_lvt pair of W = 8 um, L = 8 um gave 2.25 mV of offset sigma in the c
 False operating point of the divider
 ------------------------------------
 
-At ss_cold, 0 C, in the HSPICE-compatible mode that the sign-off runs use, the divider's tap jumped from 0.23 V to 620 V in one 1 us time step, at vdd = 0.7 V during the bias start-up kick, and ran on to 5.3 kV. The tap then fed current back into the supply. The res_xhigh_po model's voltage coefficient makes a unit's resistance negative above roughly 7 V per um of length, so a second solution exists at hundreds of volts, and a large Newton step can land on it. The monitor decks now set trtol = 1, which shortens the steps while the circuit moves fast, and every post script fails a run in which vtap, vref or vbp leaves the rails. The block benches run in the same compatibility mode as the sign-off runs, because the default mode did not show the fault.
+At ss_cold, 0 C, in the HSPICE-compatible mode that the sign-off runs use, the divider's tap jumped from 0.23 V to 620 V in one 1 us time step, at vdd = 0.7 V during the bias start-up kick, and ran on to 5.3 kV. The tap then fed current back into the supply. The res_xhigh_po model's voltage coefficient makes a unit's resistance negative above roughly 7 V per um of length, so a second solution exists at hundreds of volts, and a large Newton step can land on it. Other runs landed in smaller false states at the comparator's decision. At tt the bottom of the string sat at 2.29 V and the node below it at -0.57 V with a 1.5 V supply, and at ff_hot a node inside the lower string jumped from 0.55 V to 3.5 V within one 2 ns step and ran away.
+
+trtol = 1 alone cleared the first case, and trtol = 1 with gear integration cleared the second but not the third. Adding reltol = 1e-4 cleared all three. A 1 TOhm shunt on every node (rshunt) also cleared them, but at ss_cold, 27 C, it gave a false initial operating point with vtap at -0.52 V and vdd at 0 V, so it is not used. The decks now set trtol = 1, method = gear and reltol = 1e-4. The settings only make false convergence less likely, so every post script also fails a run in which vtap, vref, vbp or either end of the trim segments leaves the rails by more than 0.3 V. The block benches run in the same compatibility mode and with the same options as the sign-off runs, because the default mode did not show the fault.
 
 Threshold bench rate check
 --------------------------
@@ -39,3 +41,33 @@ Threshold bench rate check
 The threshold bench refuses a trip point that does not lie on the slow part of its ramp. It first took the slope of the supply at the sample of the trip, and the step that the comparator's switching current makes across the 10 Ohm source resistor read as 2.6 V/ms. The slope is now taken over 10 us around the trip.
 
 A glitch of good after the falling edge at ss_cold, 0 C, was also read as the rising edge of the fast pass. The rising edge is now searched from the bottom of the ramp, and both slow windows are placed on the side where the fast pass lags.
+
+Rising decision late on a slow ramp
+-----------------------------------
+
+On the threshold bench's 0.2 V/ms ramp, the first comparator decided 11 us after vtap crossed vref on the falling edge and 20 us after on the rising edge. The rising trip read 19 mV high, and the hysteresis 75 to 85 mV against 20 to 60 mV. The first-stage output swung unclamped from 0.95 V down to M6's turn-on, across about 0.27 pF that was mostly M6's gate, and the Miller capacitor added its Miller charge. A high-side clamp now holds out1 about 100 mV above M6's turn-on while good is low. M3, M4 and M6 were cut to W = 1.2 um at L = 8 um, which keeps the offset rule. The pair was widened to W = 32 um to hold the offset sigma at 2.3 mV. Cc is the smallest MIM capacitor (1 um by 1 um), because Miller compensation must stay while its charge sets the decision time. In the comparator's ramp bench, halving the ramp rate now moves each trip by 0.30 to 0.33 mV at the input (0.8 mV at vdd) at tt, ss_cold and ff_hot.
+
+Reference moved with the supply
+-------------------------------
+
+vref fell from 0.6037 V at vdd = 1.8 V to 0.5915 V at 1.48 V, about 38 mV/V, which put the falling threshold 30 mV low and added 14 mV to the hysteresis. Channel-length modulation in the K array and in the PMOS mirror partner and PTAT copies was the cause, because their drain voltages follow vdd while the diodes' do not. The mirror partner, the K side and the I1 and I2 copies are now cascoded, with the cascode gates taken from the existing bias lines. vref moves 1.1 to 1.4 mV from 1.98 V to 1.45 V at tt, ss_cold and ff_hot in the reference's supply bench.
+
+Reference mismatch
+------------------
+
+The seeded vref sigma was 10.1 mV (25 mV at vdd) with the vbp diode, its partner and the PTAT copies built of single W = 4 um, L = 8 um units. Each unit of those devices is now a 3 by 3 series-parallel group of the same device, at the same W/L, for nine times the area. The sigma over 30 seeds is 3.1 mV in the reference's mismatch bench. The larger gates slow the bias loop, and the start-up current 50 us after a 20 us ramp now sits 7 to 9 % above its settled value (the limit is 10 %). A resistor between vbp and the copies' gate line keeps those gates out of the fast part of the start-up.
+
+Start-up current rang in the testbench
+--------------------------------------
+
+The start-up bench took the bias cell's supply current at single time points. With trapezoidal integration and a fixed 0.5 us step the current alternated from point to point by up to 2.7 uA, and the figure depended on which phase a sample met. The bench now uses gear integration, and the measurement averages the current over 5 us around each time.
+
+Chatter at the rising trip
+--------------------------
+
+At ff_hot, 70 C, good rose, fell once and rose again at the rising trip on the slow ramp. The measurement took the second falling edge as the falling trip and read 1.4 mV of hysteresis. The input pair's kickback into the 2.2 MOhm tap is the likely cause. While reset is asserted a rise of good only restarts the release delay, so rst_n is not affected. The measurement now takes the first falling edge on the slow part of the ramp and the first rising edge after it.
+
+High-current state of the bias core
+-----------------------------------
+
+With the start-up branch cut (the planted fault), the bias core settled at 3.4 uA instead of 56 nA. The core therefore has a high-current state besides the zero-current one. It was not seen with the start-up branch in place, in any run here.

@@ -7,6 +7,8 @@ GOOD = "v(xdut.good)"
 
 # a crossing on a faster slope than this missed the slow window
 WINDOW_RATE_LIMIT = 500.0
+# a crossing on a flatter slope happened while the supply was held
+WINDOW_RATE_FLOOR = 10.0
 RATE_SPAN = 5e-6
 
 
@@ -22,7 +24,7 @@ def measure(waveform):
 
     # take the first falling edge on the slow part of a falling ramp
     falls = [when for when in crossings(waveform.time, offset, 0.0, -1)
-             if -WINDOW_RATE_LIMIT <= _rate(waveform, when) < 0]
+             if -WINDOW_RATE_LIMIT <= _rate(waveform, when) <= -WINDOW_RATE_FLOOR]
     if not falls:
         raise MeasurementError(f"{waveform.source}: good has no falling edge in the slow window")
     fall = falls[0]
@@ -34,7 +36,7 @@ def measure(waveform):
         raise MeasurementError(f"{waveform.source}: good never rises after its falling edge")
     rise = float(rises[0])
     rate = _rate(waveform, rise)
-    if not 0 < rate <= WINDOW_RATE_LIMIT:
+    if not WINDOW_RATE_FLOOR <= rate <= WINDOW_RATE_LIMIT:
         raise MeasurementError(
             f"{waveform.source}: rising edge at {rate / 1e3:.3g} V/ms lies outside the slow window")
 

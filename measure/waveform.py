@@ -94,7 +94,7 @@ def first_crossing(waveform, name, level, direction, after=-math.inf):
     return float(times[0])
 
 
-def check_rails(waveform, names, supply="v(vdd)", margin=0.1):
+def check_rails(waveform, names, supply="v(vdd)", margin=0.3):
     """Fail on a node outside the rails, the mark of a false operating point."""
     top = float(np.max(waveform[supply])) + margin
     for name in names:

@@ -47,7 +47,7 @@ def header(corner, vdd=None, temp=None, seed=None):
         f".param vdd={vdd if vdd is not None else corner_vdd}",
         f".temp {temp if temp is not None else corner_temp}",
         ".option num_threads=1",
-        ".option trtol=1 method=gear reltol=1e-4 rshunt=1e12",
+        ".option trtol=1 method=gear reltol=1e-4",
     ]
     return "\n".join(lines) + "\n"
 

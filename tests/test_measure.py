@@ -39,6 +39,12 @@ def test_threshold_takes_first_edge_through_chatter():
     assert figures["vth_rise"] == pytest.approx(1.540, abs=0.5e-3)
 
 
+def test_threshold_ignores_glitch_while_supply_is_held():
+    figures = threshold.measure(load("threshold_held_glitch.dat", threshold))
+    assert figures["vth_fall"] == pytest.approx(1.500, abs=0.5e-3)
+    assert figures["hysteresis"] == pytest.approx(40.0, abs=1.0)
+
+
 def test_threshold_crossing_outside_slow_window_fails():
     with pytest.raises(MeasurementError, match="slow window"):
         threshold.measure(load("threshold_fast.dat", threshold))

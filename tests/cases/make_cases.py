@@ -38,7 +38,7 @@ def logic(high, condition):
     return np.where(condition, high, 0.0)
 
 
-def threshold_case(name, fall_level, rise_level, fall_window=None, rise_window=None, slow_rate=200.0, chatter=False):
+def threshold_case(name, fall_level, rise_level, fall_window=None, rise_window=None, slow_rate=200.0, chatter=False, held_glitch=False):
     fast = 2e3
     fall_window = fall_level if fall_window is None else fall_window
     rise_window = rise_level if rise_window is None else rise_window
@@ -61,6 +61,8 @@ def threshold_case(name, fall_level, rise_level, fall_window=None, rise_window=N
         if fell and not rose and supply[index] > rise_level and supply[index] > supply[index - 1]:
             rose = True
         high[index] = not fell or rose
+    if held_glitch:
+        high[(time > 100e-6) & (time < 110e-6)] = False
     if chatter:
         first_rise = int(np.argmax(np.diff(high.astype(int)) > 0)) + 1
         high[first_rise + 10:first_rise + 30] = False
@@ -139,6 +141,7 @@ def main():
     threshold_case("threshold_known.dat", 1.500, 1.540)
     threshold_case("threshold_swapped.dat", 1.520, 1.500)
     threshold_case("threshold_chatter.dat", 1.500, 1.540, chatter=True)
+    threshold_case("threshold_held_glitch.dat", 1.500, 1.540, held_glitch=True)
     threshold_case("threshold_fast.dat", 1.470, 1.540, fall_window=1.500)
     quiescent_case("quiescent_known.dat", 0.42e-6)
     quiescent_case("quiescent_held.dat", 0.42e-6, released=False)

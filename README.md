@@ -59,7 +59,18 @@ You need ngspice, xschem, the sky130A PDK under `$PDK_ROOT` and the `signoff` co
 
 ## Testbenches
 
-BENCH_TABLE
+| Testbench | Stimulus | Figures | Rows |
+|---|---|---|---|
+| threshold | power-up, then a fast pass at 2 V/ms locates each edge, and a second run crosses a 30 mV window around each edge at 0.2 V/ms, measured on good | vth_fall, vth_rise, hysteresis | falling_threshold, threshold_sigma, hysteresis |
+| quiescent | power-up, settle past the release delay, average of the supply current over the last 20 us of 1 ms | iq | quiescent_current |
+| dip | settled at 1.8 V, step to 1.35 V with a 1 us edge | assert_time, hold_peak | assert_time, dip_hold |
+| por | ramp from 0 V to vdd in {ramp_time} | rst_peak from vdd = 1.0 V to the later of vdd = 1.47 V and the last rise of good before the final rise of rst_n | por_hold |
+| por_stall | 20 us ramp from 0 V to {stall_level}, held for 1.2 ms | rst_peak from vdd = 1.0 V to the end | por_stall_hold, por_stall_between |
+| ripple | settled at 1.70 V, then 100 mVpp at 10 MHz for 50 us | rst_min over the ripple | ripple_immunity |
+| function | power-up, 1.35 V dip and recovery, slow fall to 1.0 V held for 300 us, slow rise | errors (wrong states at 17 check times, and any rst_n above 0.1 V from 10 us after the supply falls below 1.45 V until it returns above 1.47 V), vref_margin, and the reset timing | function_typical, function |
+| startup | the bias cell on its own ammeter, loaded by the reference, comparator, delay and divider cells, ramp from 0 V in {ramp_time} | ibias_ratio, the bias cell's current 50 us after the ramp over its value 1 ms later, each averaged over 5 us, and 0 below 5 nA settled | bias_startup |
+
+The por_stall, dip_hold and function whole-waveform rows come from the design review and are the project's own rows. The model bench (model_agreement) is not built yet.
 
 Each testbench drives the supply through 10 Ohm, drives the trim pins through 1 kOhm and loads rst_n with 1 pF. Reset counts as asserted below 0.1 V and as released above 90 % of vdd. The dip and ripple testbenches start from the settled operating point, and their post scripts fail the run unless reset is released at the start. Every post script also fails a run in which vtap, vref or vbp leaves the rails, which is how a false operating point of the resistor model shows.
 
