@@ -5,7 +5,7 @@
 * res_xhigh_po string out of its false solutions
 .option trtol=1 method=gear reltol=1e-4
 
-.param fast_rate=2e3 slow_rate=200
+.param fast_rate=2e3 slow_rate=50
 .param t_release=800u level_high=1.30 level_low=1.30 level_bottom=1.27
 .param rise_top={max(vdd,1.75)}
 .param rise_low={rise_top-0.02} rise_high={rise_top-0.01}
