@@ -9,7 +9,7 @@ NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps netlist main test lock-copy block clean
+.PHONY: all deps netlist main test lock-copy block rate-check clean
 
 all: netlist
 
@@ -44,3 +44,8 @@ test: deps netlist
 
 clean:
 	rm -rf build
+
+# threshold bench at the slow rate and at half of it, at ss_cold
+rate-check: netlist
+	signoff sim signoff/eritrip.toml threshold --corner ss_cold --samples 0 --out build/rate_full
+	signoff sim signoff/eritrip.toml threshold --corner ss_cold --samples 0 --at slow_rate=25 --out build/rate_half

@@ -377,7 +377,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
+nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -386,7 +386,7 @@ C {devices/lab_pin.sym} 3220 -30 0 0 {name=l137 lab=trim2_top}
 C {devices/lab_pin.sym} 3180 0 0 0 {name=l138 lab=trim2}
 C {devices/lab_pin.sym} 3220 30 0 0 {name=l139 lab=trim1_top}
 C {devices/lab_pin.sym} 3220 0 0 0 {name=l140 lab=vss}
-T {W=4 L=0.15, Ron 0.7k at 1.0 V gate, leak 3 pA at ff 70 C} 3240 -10 0 0 0.2 0.2 {}
+T {W=4 L=0.15, Ron 0.7k at 1.0 V gate, leak 3 pA at ff 70 C. nrd and nrs are 0 because the contact resistance is nothing against a 33k segment, and its internal node stalled the simulator} 3240 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 200 0 0 {name=MSTRIM1
 L=0.15
 W=4
@@ -396,7 +396,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
+nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -414,7 +414,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
+nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -432,7 +432,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
+nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X

@@ -21,7 +21,28 @@ Eritrip is a microwatt brown-out and power-on-reset monitor for the 1.8 V analog
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists (no layout is drawn yet), simulated with `signoff sim signoff/eritrip.toml BENCH --corner CORNER` at the commit that added this table. Threshold figures cover 0, 27 and 70 C at each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| falling_threshold | 1.45 to 1.55 V | 1.5038 to 1.5084 V | 1.4936 to 1.4976 V | 1.5179 to 1.5225 V at 27 and 70 C; not measured at 0 C | met where measured; ff_hot at 0 C is open |
+| threshold_sigma | at most 10 mV, 30 seeded samples, tt | 10.0 mV (9.9999) | | | met at the limit, no margin |
+| hysteresis | 20 to 60 mV | 45.1 to 45.5 mV | 47.2 to 48.7 mV | 44.5 to 44.6 mV at 27 and 70 C | met where measured |
+| quiescent_current | at most 2.0 uA, tt | 0.428 uA | 0.336 uA | 0.584 uA | met, and the 1.0 uA stretch row too |
+| assert_time | at most 10 us | 3.87 us | 4.87 us | 3.07 us | met |
+| por_hold, 20 us and 1 ms ramps | at most 0.1 V | 0.36 uV | 0.38 uV | 0.40 uV | met |
+| ripple_immunity | at least 1.2 V | 1.6505 V | 1.6506 V | 1.6505 V | met |
+| function_typical, function | 0 errors | 0 | 0 | 0 | met |
+| bias_startup, 20 us ramp | 0.9 to 1.1 | 1.095 | 1.093 | 1.068 | met, with little margin |
+| bias_startup, 1 ms ramp | 0.9 to 1.1 | 1.001 | 1.002 | 1.001 | met |
+| por_stall_hold (held at 1.40 V) | at most 0.1 V | 0.28 uV | 0.33 uV | 0.29 uV | met |
+| por_stall_between (held at 1.52 V), tt | at most 0.1 V | 0.30 uV | | | met |
+| dip_hold | at most 0.1 V | 0.85 nV | 0.89 nV | 1.04 nV | met |
+| model_agreement | at most 8 mV | | | | not built |
+
+The function testbench also prints the reset timing. At tt, reset is released 266 us after the start of the power-up ramp, asserts 3.9 us after the start of the 1.35 V dip, and is released 213 us after the supply returns. The release delay is 120 us at ff_hot and 338 us at ss_cold. The least vref - vtap while the supply is below threshold is 37 mV at tt, 32 mV at ss_cold and 43 mV at ff_hot.
+
+The threshold run at ff_hot, 0 C, stops with "timestep too small" at the source of a trim switch in the divider. It is one of the false solutions of the kit's res_xhigh_po model that the design notes describe, and it is listed in `signoff/pending`.
 
 ## Set-up
 
