@@ -29,7 +29,9 @@ set wr_vecnames
 save v(vdd) v(rst_n) v(xdut.good) v(end_time) v(xdut.vtap) v(xdut.vref) v(xdut.vbp) v(xdut.xdivider.trim2_top) v(xdut.xdivider.hyst_top)
 op
 let stop_time = v(end_time)
-tran 0.5u $&stop_time
+* start every node at 0 V, because the DC solution at zero supply can land on a false state
+* of the resistor model
+tran 0.5u $&stop_time uic
 wrdata por.dat v(vdd) v(xdut.good) v(rst_n) v(xdut.vtap) v(xdut.vref) v(xdut.vbp) v(xdut.xdivider.trim2_top) v(xdut.xdivider.hyst_top)
 .endc
 .end

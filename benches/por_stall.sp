@@ -23,7 +23,9 @@ cload rst_n 0 1p
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(rst_n) v(xdut.good) v(xdut.vtap) v(xdut.vref) v(xdut.vbp) v(xdut.xdivider.trim2_top) v(xdut.xdivider.hyst_top)
-tran 0.5u 1.2m
+* start every node at 0 V, because the DC solution at zero supply can land on a false state
+* of the resistor model
+tran 0.5u 1.2m uic
 wrdata por_stall.dat v(vdd) v(xdut.good) v(rst_n) v(xdut.vtap) v(xdut.vref) v(xdut.vbp) v(xdut.xdivider.trim2_top) v(xdut.xdivider.hyst_top)
 .endc
 .end

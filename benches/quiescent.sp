@@ -23,7 +23,9 @@ set wr_vecnames
 save v(vdd) v(rst_n) i(vsupply) v(xdut.vtap) v(xdut.vref) v(xdut.vbp) v(xdut.xdivider.trim2_top) v(xdut.xdivider.hyst_top)
 
 * power up and settle past the release delay
-tran 1u 1000u
+* start every node at 0 V, because the DC solution at zero supply can land on a false state
+* of the resistor model
+tran 1u 1000u uic
 wrdata quiescent.dat v(vdd) v(rst_n) i(vsupply) v(xdut.vtap) v(xdut.vref) v(xdut.vbp) v(xdut.xdivider.trim2_top) v(xdut.xdivider.hyst_top)
 .endc
 .end

@@ -1,9 +1,11 @@
 * Eritrip supply ripple testbench
 .include $ROOT/spice/eritrip.spice
 
-* gear steps with tight truncation and Newton tolerances keep the
-* res_xhigh_po string out of its false solutions
-.option trtol=1 method=gear reltol=1e-4
+* gear steps with tight truncation keep the res_xhigh_po string out of its false
+* solutions. This deck starts from the settled operating point and holds no decision,
+* so it keeps the default reltol: 1e-4 rejected a third of the steps on the 10 MHz
+* sine and took 95 s at tt
+.option trtol=1 method=gear reltol=1e-3
 
 * 1.70 V with 100 mVpp at 10 MHz from 10 us to 60 us
 vsupply supply mid dc 1.70

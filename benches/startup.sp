@@ -30,9 +30,14 @@ vramp ramp_end 0 {ramp_time}
 set wr_singlescale
 set wr_vecnames
 save v(vdd) i(vbias) v(end_time) v(ramp_end) v(vref) v(vbp) v(xdivider.trim2_top) v(xdivider.hyst_top)
++ @m.xbias.xmsu.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmsp.msky130_fd_pr__pfet_01v8_lvt[id]
 op
 let stop_time = v(end_time)
-tran 0.5u $&stop_time
-wrdata startup.dat v(vdd) i(vbias) v(ramp_end) v(vref) v(vbp) v(xdivider.trim2_top) v(xdivider.hyst_top)
+* start every node at 0 V, because the DC solution at zero supply can land on a false state
+* of the resistor model
+tran 0.5u $&stop_time uic
+* start-up branch: the sink from vbp and the source into vbn
+let isu = abs(@m.xbias.xmsu.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xbias.xmsp.msky130_fd_pr__pfet_01v8_lvt[id])
+wrdata startup.dat v(vdd) i(vbias) v(ramp_end) isu v(vref) v(vbp) v(xdivider.trim2_top) v(xdivider.hyst_top)
 .endc
 .end

@@ -33,7 +33,7 @@ False operating point of the divider
 
 At ss_cold, 0 C, in the HSPICE-compatible mode that the sign-off runs use, the divider's tap jumped from 0.23 V to 620 V in one 1 us time step, at vdd = 0.7 V during the bias start-up kick, and ran on to 5.3 kV. The tap then fed current back into the supply. The res_xhigh_po model's voltage coefficient makes a unit's resistance negative above roughly 7 V per um of length, so a second solution exists at hundreds of volts, and a large Newton step can land on it. Other runs landed in smaller false states at the comparator's decision. At tt the bottom of the string sat at 2.29 V and the node below it at -0.57 V with a 1.5 V supply, and at ff_hot a node inside the lower string jumped from 0.55 V to 3.5 V within one 2 ns step and ran away.
 
-trtol = 1 alone cleared the first case, and trtol = 1 with gear integration cleared the second but not the third. Adding reltol = 1e-4 cleared all three. A 1 TOhm shunt on every node (rshunt) also cleared them, but at ss_cold, 27 C, it gave a false initial operating point with vtap at -0.52 V and vdd at 0 V, so it is not used. The decks now set trtol = 1, method = gear and reltol = 1e-4. The settings only make false convergence less likely, so every post script also fails a run in which vtap, vref, vbp or either end of the trim segments leaves the rails by more than 0.3 V. The block benches run in the same compatibility mode and with the same options as the sign-off runs, because the default mode did not show the fault.
+trtol = 1 alone cleared the first case, and trtol = 1 with gear integration cleared the second but not the third. Adding reltol = 1e-4 cleared all three. A 1 TOhm shunt on every node (rshunt) also cleared them, but at ss_cold, 27 C, it gave a false initial operating point with vtap at -0.52 V and vdd at 0 V, so it is not used. The decks now set trtol = 1, method = gear and reltol = 1e-4. One run still stopped with "timestep too small" at ff_hot, 0 C, at the internal source node that the contact resistance (nrs) adds to a trim switch. The contact resistance of the four divider switches is now left out (nrd = nrs = 0). It is a few ohms against 33 kOhm segment units, and the run then completed. The settings only make false convergence less likely, so every post script also fails a run in which vtap, vref, vbp or either end of the trim segments leaves the rails by more than 0.3 V. The block benches run in the same compatibility mode and with the same options as the sign-off runs, because the default mode did not show the fault.
 
 Threshold bench rate check
 --------------------------
@@ -71,3 +71,20 @@ High-current state of the bias core
 -----------------------------------
 
 With the start-up branch cut (the planted fault), the bias core settled at 3.4 uA instead of 56 nA. The core therefore has a high-current state besides the zero-current one. It was not seen with the start-up branch in place, in any run here.
+
+False solution at the release of reset
+--------------------------------------
+
+At ss_cold, in the function testbench, vtap jumped to 5536 V at 421.5 us, as reset was released and the hysteresis switch turned off. The node between the hysteresis segment and the rest of the string (hyst_top), like the top of the trim segments (trim2_top), is a high-impedance node with only a few femtofarads. The switch's gate edge kicked it by an estimated few hundred millivolts in one step, and the resistor model left for its false solution. A 0.2 pF MIM capacitor to vss on each of the two nodes (CKICK1, CKICK2) holds the kick to tens of millivolts by the same estimate, and the function run at ss_cold then completed with 0 errors (full sign-off run after the change). The nodes see 0.2 to 0.5 MOhm, so the capacitors settle within a tenth of a microsecond.
+
+The power-up testbenches (threshold, quiescent, por, por_stall, function, startup) start their transients from all nodes at 0 V (uic) instead of from a DC solution at zero supply, because the resistor model admits false DC solutions too (one, with the node shunt, is described above).
+
+Threshold mismatch at the limit
+-------------------------------
+
+The falling-threshold sigma over the 30 seeded samples at tt was 22.8 mV in the first cut, where the reference's mismatch alone gave 25 mV at vdd (see the reference's mismatch above). With the bias and reference mirrors built of 3 by 3 groups it was 9.99996 mV. After the comparator's first stage was clamped and its load shrunk it read 10.0006 mV, and with the two kick capacitors and the uic start 10.22 mV, against at most 10 mV. These are the three recorded attempts, and the row stays on the pending list. The vref sigma (3.1 mV, 7.8 mV at vdd) and the comparator offset (2.3 mV, 5.8 mV at vdd) account for most of it. The comparator's offset did not fall when its pair was doubled from W = 8 um to 16 um, so its NMOS mirror (M3, M4 at W = 1.2 um, L = 8 um) is the likely larger term there; a longer mirror, or larger PTAT copies within the start-up budget, are the next steps, and neither has been tried.
+
+Deck run times
+--------------
+
+The ripple testbench took 95 s at tt with reltol = 1e-4, which rejected 7017 of 21315 time points on the 10 MHz sine. It starts from the settled operating point and holds no comparator decision, and with the default reltol = 1e-3 it took 29 s with 9 rejected points, while rst_min moved by 0.5 mV. The threshold testbench took 35 s at ss_cold, 0 C, on one thread. Steps up to 5 us in its first pass, which only locates the edges, brought it to 30 s with the same fast-pass edges at all nine conditions. Steps up to 5 us in both passes, or reltol = 1e-3 in the threshold testbench, let the divider reach false solutions (vtap at -5429 V at ff_hot, 0 C, and at 6.1 V at ss_cold, 27 C). About three quarters of its time is the device evaluation of some 190 MOSFETs and 93 resistor units at 1 us steps, and it stays above its 20 s target.

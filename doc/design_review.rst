@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and a second reading of the plan followed. Each finding below is a failing case that was worked by hand. The table gives the fix that the design carries and the bench or run that shows it, with its present status. Status figures come from schematic runs of ``signoff sim`` at the named corner, unless a row says otherwise.
+The plan was reviewed before any circuit existed, and a second reading of the plan followed. Each finding below is a failing case found from the plan's figures, before any simulation. The table gives the fix that the design carries and the bench or run that shows it, with its present status. Status figures come from schematic runs of ``signoff sim`` at the named corner, unless a row says otherwise.
 
 First review
 ------------
@@ -24,12 +24,12 @@ First review
      - fatal
      - The input pair's gate-to-well capacitance couples the supply step and the 10 MHz ripple into vtap and vref when the well sits at vdd.
      - The pair's n-well is on its common source. The tap filter counts the input gates and the divider's substrate capacitance.
-     - assert_time and ripple_immunity at every corner. Met at tt, ss_cold and ff_hot: assert_time 4.87 us at worst, rst_min 1.6505 V. The AC run from vdd to vtap and vref at the crossings has not been run.
+     - assert_time and ripple_immunity at every corner. Met at tt, ss_cold and ff_hot: assert_time 4.88 us at worst, rst_min 1.6508 V at worst. The AC run from vdd to vtap and vref at the crossings has not been run.
    * - R3
      - fatal
      - With I7 = 2 I5 the offset rule makes M6 four times M4, and the slow tail charges its gate from 1 mV to 0.4 V too slowly for the 10 us assert time.
      - Tail of 100 nA, I7 = I5/2 so that (W/L)6 = (W/L)4, and a clamp that holds the first-stage output about 100 mV below M6's turn-on.
-     - assert_time at every corner. Met at tt, ss_cold and ff_hot (3.07 to 4.87 us). The dip bench at trim codes 3'b000 and 3'b001 at the crossings has not been run.
+     - assert_time at every corner. Met at tt, ss_cold and ff_hot (3.07 to 4.88 us). The dip bench at trim codes 3'b000 and 3'b001 at the crossings has not been run.
    * - R4
      - serious
      - About 5 pF on vbp makes the bias loop settle with a 25 to 50 us time constant, too slow for a 20 us ramp. A bench with one mirror leg as load hides this.
@@ -39,7 +39,7 @@ First review
      - serious
      - The mismatch budget left out the resistors, which add 8.6 mV at 0.35 um width.
      - Rb, R1, R2 and the divider are res_xhigh_po_0p69 or wider.
-     - threshold_sigma with 30 seeded samples at tt. Met at the limit: 10.0 mV (9.9999 mV) over 30 samples. The per-block sigma runs belong to the model bench, which is not built yet.
+     - threshold_sigma with 30 seeded samples at tt. Missed: 10.22 mV over 30 samples against at most 10 mV, after three recorded attempts (see the design notes), and on the pending list. The per-block sigma runs belong to the model bench, which is not built yet.
    * - R6
      - serious
      - Nothing in the bias or the PTAT copies is cascoded, so vref rises with the supply, and a model that takes vref at the corner's vdd predicts the threshold too high.
@@ -48,13 +48,13 @@ First review
    * - R7
      - minor
      - The threshold bench's ramp error grows as the square root of the rate, and a uniform ramp slow enough for 1 mV costs 35 ms of transient a run.
-     - Two-pass threshold deck: fast ramps locate each edge, then a 30 mV window is crossed at 0.2 V/ms, measured on good.
-     - The threshold bench at the rate and at half the rate. The slow rate is 0.05 V/ms. At ss_cold, halving it moved vth_fall by 0.4 to 0.9 mV and vth_rise by 1.0 to 1.1 mV (make rate-check).
+     - Two-pass threshold deck: fast ramps at 2 V/ms locate each edge, then a 30 mV window is crossed at 0.05 V/ms, measured on good.
+     - The threshold bench at the rate and at half the rate. At ss_cold (0, 27 and 70 C), halving the slow rate to 0.025 V/ms moved vth_fall by 0.4 to 0.9 mV and vth_rise by 1.0 to 1.1 mV (make rate-check, last run after the divider's kick capacitors were added). The crossings have not been run.
    * - R8
      - minor
      - The CPU budget did not add up.
      - Per-deck limits and a run count.
-     - Deck times and the time of a whole CI run, recorded in the README. Recorded in the README. The threshold deck takes longer than its 20 s target.
+     - Deck times and the time of a whole CI run, recorded in the README. The threshold deck takes 32 s at ss_cold, 0 C, against its 20 s target, and is on the pending list; every other deck is within 60 s at tt (40 s at most).
    * - R9
      - minor
      - Small errors of the plan's figures.
@@ -87,7 +87,7 @@ Second review
      - serious
      - A start-up that turns off at 90 % of the design current stays on at 0 C with high resistors, because the PTAT core settles near 91 %.
      - The level detector turns the start-up off at about 40 % of the design current, set by a resistor ratio and ln 2 / ln K, so it follows the resistor corner and temperature.
-     - The bias cell's block bench prints the settled start-up branch current at tt, ss_cold and ff_hot. Met at tt, ss_cold and ff_hot: 0.9 pA, 5 fA and 0.15 nA against a settled core current of at least 14.9 nA. The startup bench itself does not print this current yet.
+     - startup_off: the startup bench prints the start-up branch's current 1 ms after the ramp, at most 1 nA, at every corner on both ramps. Met: 0.86 pA at tt, 5.5 fA at ss_cold and 0.147 nA at ff_hot, against the bias cell's settled supply current of 44 to 80 nA. Mismatch is not run on this bench.
    * - S4
      - serious
      - A power-up that stops between the two thresholds releases reset, because the comparator starts at good and the divider never leaves its falling ratio.

@@ -146,6 +146,16 @@ def test_startup_known_ratio():
     assert figures["ibias_settled"] == pytest.approx(40.0, rel=0.01)
 
 
+def test_startup_branch_off_once_settled():
+    figures = startup.measure(load("startup_known.dat", startup))
+    assert figures["isu_settled"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_startup_branch_left_on_is_seen():
+    figures = startup.measure(load("startup_stays_on.dat", startup))
+    assert figures["isu_settled"] == pytest.approx(500.0, rel=0.01)
+
+
 def test_startup_without_current_gives_zero():
     figures = startup.measure(load("startup_none.dat", startup))
     assert figures["ibias_ratio"] == 0.0

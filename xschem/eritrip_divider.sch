@@ -692,3 +692,11 @@ value=2f}
 C {devices/lab_pin.sym} 5300 370 0 0 {name=l235 lab=hyst_top}
 C {devices/lab_pin.sym} 5300 430 0 0 {name=l236 lab=vss}
 T {wire-load estimate} 5340 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 300 0 0 {name=CKICK1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3800 270 0 0 {name=l_ckick1_top lab=hyst_top}
+C {devices/lab_pin.sym} 3800 330 0 0 {name=l_ckick1_bottom lab=vss}
+T {W=L=10, 0.2 pF, holds the gate kick of the hysteresis switch on this high-impedance node to tens of mV (estimate)} 3840 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 500 0 0 {name=CKICK2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3800 470 0 0 {name=l_ckick2_top lab=trim2_top}
+C {devices/lab_pin.sym} 3800 530 0 0 {name=l_ckick2_bottom lab=vss}
+T {same at the top of the trim segments} 3840 490 0 0 0.2 0.2 {}

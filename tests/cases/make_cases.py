@@ -129,12 +129,15 @@ def function_case(name, false_release=None, margins=(0.05, 0.05)):
                  "v(xdut.vtap)": tap})
 
 
-def startup_case(name, early_share, settled, ramp=20e-6):
+def startup_case(name, early_share, settled, ramp=20e-6, startup_left=0.0):
     time = np.linspace(0, ramp + 1.1e-3, 2201)
     supply = pwl(time, [(0, 0), (ramp, VDD), (ramp + 1.1e-3, VDD)])
     tau = -50e-6 / np.log(1 - early_share)
     current = settled * np.where(time > ramp, 1 - np.exp(-(time - ramp) / tau), 0.0)
-    write(name, {"time": time, "v(vdd)": supply, "i(vbias)": current, "v(ramp_end)": ramp * np.ones_like(time)})
+    # start-up branch: 0.5 uA until 30 us after the ramp, then startup_left
+    startup = np.where(time < ramp + 30e-6, 0.5e-6, startup_left)
+    write(name, {"time": time, "v(vdd)": supply, "i(vbias)": current, "v(ramp_end)": ramp * np.ones_like(time),
+                 "isu": startup})
 
 
 def main():
@@ -162,6 +165,7 @@ def main():
     function_case("function_margin_fall.dat", margins=(0.050, 0.010))
     startup_case("startup_known.dat", 0.95, 40e-9)
     startup_case("startup_none.dat", 0.95, 2e-9)
+    startup_case("startup_stays_on.dat", 0.95, 40e-9, startup_left=0.5e-6)
     (HERE / "garbled.dat").write_text("time v(vdd) v(rst_n) i(vsupply)\n0 1.8 x 1\n1e-6 1.8\n")
     print("wrote garbled.dat", flush=True)
 
