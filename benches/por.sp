@@ -27,8 +27,9 @@ vend end_time 0 {t_end}
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(rst_n) v(xdut.good) v(end_time) v(xdut.vtap) v(xdut.vref) v(xdut.vbp) v(xdut.xdivider.trim2_top) v(xdut.xdivider.hyst_top)
-op
-let stop_time = v(end_time)
+* stop time from the source; no operating point is solved, because a false DC solution
+* at zero supply carried over into the start of a uic transient
+let stop_time = @vend[dc]
 * start every node at 0 V, because the DC solution at zero supply can land on a false state
 * of the resistor model
 tran 0.5u $&stop_time uic

@@ -31,8 +31,9 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd) i(vbias) v(end_time) v(ramp_end) v(vref) v(vbp) v(xdivider.trim2_top) v(xdivider.hyst_top)
 + @m.xbias.xmsu.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmsp.msky130_fd_pr__pfet_01v8_lvt[id]
-op
-let stop_time = v(end_time)
+* stop time from the source; no operating point is solved, because a false DC solution
+* at zero supply carried over into the start of a uic transient
+let stop_time = @vend[dc]
 * start every node at 0 V, because the DC solution at zero supply can land on a false state
 * of the resistor model
 tran 0.5u $&stop_time uic

@@ -39,11 +39,12 @@ set wr_vecnames
 save v(vdd) v(rst_n) v(xdut.good) v(end_time) v(bottom_time) v(xdut.vtap) v(xdut.vref) v(xdut.vbp) v(xdut.xdivider.trim2_top) v(xdut.xdivider.hyst_top)
 
 * locate both edges with fast ramps
-op
-let stop_time = v(end_time)
+* stop time from the source; no operating point is solved, because a false DC solution
+* at zero supply carried over into the start of a uic transient
+let stop_time = @vend[dc]
 * start every node at 0 V, because the DC solution at zero supply can land on a false state
-* of the resistor model; steps up to 5 us (10 mV at the fast rate) only locate the edges
-tran 1u $&stop_time 0 5u uic
+* of the resistor model
+tran 1u $&stop_time uic
 let supply_level = v(vdd)
 let good_offset = v(xdut.good) - 0.5*v(vdd)
 let release_offset = v(rst_n) - 0.9*v(vdd)
@@ -68,8 +69,9 @@ alterparam level_bottom=$&window_bottom
 alterparam rise_low=$&window_rise_low
 alterparam rise_high=$&window_rise_high
 reset
-op
-let stop_time = v(end_time)
+* stop time from the source; no operating point is solved, because a false DC solution
+* at zero supply carried over into the start of a uic transient
+let stop_time = @vend[dc]
 * 1 us steps (0.05 mV at the slow rate) across the windows
 tran 1u $&stop_time uic
 wrdata threshold.dat v(vdd) v(xdut.good) v(xdut.vtap) v(xdut.vref) v(xdut.vbp) v(xdut.xdivider.trim2_top) v(xdut.xdivider.hyst_top)

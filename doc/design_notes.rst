@@ -77,14 +77,14 @@ False solution at the release of reset
 
 At ss_cold, in the function testbench, vtap jumped to 5536 V at 421.5 us, as reset was released and the hysteresis switch turned off. The node between the hysteresis segment and the rest of the string (hyst_top), like the top of the trim segments (trim2_top), is a high-impedance node with only a few femtofarads. The switch's gate edge kicked it by an estimated few hundred millivolts in one step, and the resistor model left for its false solution. A 0.2 pF MIM capacitor to vss on each of the two nodes (CKICK1, CKICK2) holds the kick to tens of millivolts by the same estimate, and the function run at ss_cold then completed with 0 errors (full sign-off run after the change). The nodes see 0.2 to 0.5 MOhm, so the capacitors settle within a tenth of a microsecond.
 
-The power-up testbenches (threshold, quiescent, por, por_stall, function, startup) start their transients from all nodes at 0 V (uic) instead of from a DC solution at zero supply, because the resistor model admits false DC solutions too (one, with the node shunt, is described above).
+The power-up testbenches (threshold, quiescent, por, por_stall, function, startup) start their transients from all nodes at 0 V (uic) instead of from a DC solution at zero supply, because the resistor model admits false DC solutions too (one, with the node shunt, is described above). The threshold, por and startup decks first solved an operating point only to read their stop time from a source. In one mismatch sample at tt (seed 2), that operating point stopped with a numeric overflow in a trim unit's voltage coefficient. In the same sample the first pass's falling edge read 10 mV lower than with no operating point solved, which points to the uic transient starting from the solution left behind. The decks now read the stop time from the source's value (@vend[dc]) and solve no operating point. With that change, the 30 samples of seed 1 and those of seeds 2 and 3 all ran without a false solution.
 
 Threshold mismatch at the limit
 -------------------------------
 
-The falling-threshold sigma over the 30 seeded samples at tt was 22.8 mV in the first cut, where the reference's mismatch alone gave 25 mV at vdd (see the reference's mismatch above). With the bias and reference mirrors built of 3 by 3 groups it was 9.99996 mV. After the comparator's first stage was clamped and its load shrunk it read 10.0006 mV, and with the two kick capacitors and the uic start 10.22 mV, against at most 10 mV. These are the three recorded attempts, and the row stays on the pending list. The vref sigma (3.1 mV, 7.8 mV at vdd) and the comparator offset (2.3 mV, 5.8 mV at vdd) account for most of it. The comparator's offset did not fall when its pair was doubled from W = 8 um to 16 um, so its NMOS mirror (M3, M4 at W = 1.2 um, L = 8 um) is the likely larger term there; a longer mirror, or larger PTAT copies within the start-up budget, are the next steps, and neither has been tried.
+The falling-threshold sigma over the 30 seeded samples at tt was 22.8 mV in the first cut, where the reference's mismatch alone gave 25 mV at vdd (see the reference's mismatch above). With the bias and reference mirrors built of 3 by 3 groups it was 9.99996 mV. After the comparator's first stage was clamped and its load shrunk it read 10.0006 mV, and with the two kick capacitors and the uic start 10.22 mV, against at most 10 mV. These are the three recorded attempts, and the row stays on the pending list. The estimate from 30 samples is itself uncertain by about 13 %: the same netlist gave 8.3 mV with seed 2 and 10.85 mV with seed 3 (signoff sim --seed, outside CI), while the row uses the fixed seed of the configuration. The vref sigma (3.1 mV, 7.8 mV at vdd) and the comparator offset (2.3 mV, 5.8 mV at vdd) account for most of it. The comparator's offset did not fall when its pair was doubled from W = 8 um to 16 um, so its NMOS mirror (M3, M4 at W = 1.2 um, L = 8 um) is the likely larger term there; a longer mirror, or larger PTAT copies within the start-up budget, are the next steps, and neither has been tried.
 
 Deck run times
 --------------
 
-The ripple testbench took 95 s at tt with reltol = 1e-4, which rejected 7017 of 21315 time points on the 10 MHz sine. It starts from the settled operating point and holds no comparator decision, and with the default reltol = 1e-3 it took 29 s with 9 rejected points, while rst_min moved by 0.5 mV. The threshold testbench took 35 s at ss_cold, 0 C, on one thread. Steps up to 5 us in its first pass, which only locates the edges, brought it to 30 s with the same fast-pass edges at all nine conditions. Steps up to 5 us in both passes, or reltol = 1e-3 in the threshold testbench, let the divider reach false solutions (vtap at -5429 V at ff_hot, 0 C, and at 6.1 V at ss_cold, 27 C). About three quarters of its time is the device evaluation of some 190 MOSFETs and 93 resistor units at 1 us steps, and it stays above its 20 s target.
+The ripple testbench took 95 s at tt with reltol = 1e-4, which rejected 7017 of 21315 time points on the 10 MHz sine. It starts from the settled operating point and holds no comparator decision, and with the default reltol = 1e-3 it took 29 s with 9 rejected points (35 s through signoff sim with its post script), while rst_min moved by 0.5 mV. The threshold testbench takes 34 s at ss_cold, 0 C, on one thread. Steps of up to 5 us in its first pass, which only locates the edges, brought it to 30 s. In the next full CI run, though, two of the 30 mismatch samples at tt reached false solutions at the rising decision of the second pass (vtap at 154 V, and trim2_top at -1.1 V), although the edges of the first pass had moved by only 9 uV. The 5 us steps were dropped. Steps of up to 5 us in both passes, reltol = 1e-3, or 1 TOhm node shunts with the 5 us first pass all let the divider reach false solutions in some runs (vtap at -5429 V at ff_hot, 0 C; vtap at 6.1 V at ss_cold, 27 C; trim2_top at -0.95 V at ss_cold, 0 C, as reset was released). About three quarters of the deck's time goes into device evaluation of some 190 MOSFETs and 93 resistor units at 1 us steps, and the deck stays above its 20 s target.

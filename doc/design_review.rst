@@ -49,12 +49,12 @@ First review
      - minor
      - The threshold bench's ramp error grows as the square root of the rate, and a uniform ramp slow enough for 1 mV costs 35 ms of transient a run.
      - Two-pass threshold deck: fast ramps at 2 V/ms locate each edge, then a 30 mV window is crossed at 0.05 V/ms, measured on good.
-     - The threshold bench at the rate and at half the rate. At ss_cold (0, 27 and 70 C), halving the slow rate to 0.025 V/ms moved vth_fall by 0.4 to 0.9 mV and vth_rise by 1.0 to 1.1 mV (make rate-check, last run after the divider's kick capacitors were added). The crossings have not been run.
+     - The threshold bench at the rate and at half the rate. At ss_cold (0, 27 and 70 C), halving the slow rate to 0.025 V/ms moved vth_fall by 0.4 to 0.9 mV and vth_rise by 1.0 to 1.1 mV (make rate-check, last run with the testbench as committed). The crossings have not been run.
    * - R8
      - minor
      - The CPU budget did not add up.
      - Per-deck limits and a run count.
-     - Deck times and the time of a whole CI run, recorded in the README. The threshold deck takes 32 s at ss_cold, 0 C, against its 20 s target, and is on the pending list; every other deck is within 60 s at tt (40 s at most).
+     - Deck times and the time of a whole CI run, recorded in the README. The threshold deck takes 34 s at ss_cold, 0 C, against its 20 s target, and is on the pending list; every other deck is within 60 s at tt (44 s at most).
    * - R9
      - minor
      - Small errors of the plan's figures.

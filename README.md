@@ -21,7 +21,7 @@ Eritrip is a microwatt brown-out and power-on-reset monitor for the 1.8 V analog
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet), from the whole sign-off run `signoff run signoff/eritrip.toml` (the last step of `make test`) at the commit that added this table, except the ripple figures, which come from `signoff sim signoff/eritrip.toml ripple --corner CORNER` after the ripple testbench's tolerance change in the same commit. Threshold figures cover 0, 27 and 70 C at each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
+Every figure below comes from the schematic netlists (no layout is drawn yet), from the whole sign-off run `signoff run signoff/eritrip.toml`, the last step of `make test`, in the CI run (`.ci/run` on a clean clone) of the commit that added this table. Threshold figures cover 0, 27 and 70 C at each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -43,7 +43,7 @@ Every figure below comes from the schematic netlists (no layout is drawn yet), f
 
 The function testbench also prints the reset timing. At tt, reset is released 266 us after the start of the power-up ramp, asserts 3.9 us after the start of the 1.35 V dip, and is released 213 us after the supply returns. The release delay after the dip is 120 us at ff_hot and 338 us at ss_cold. The least vref - vtap while the supply is below threshold is 37 mV at tt, 32 mV at ss_cold and 43 mV at ff_hot.
 
-The startup_off row (the start-up branch's current 1 ms after the ramp), the por_stall rows and dip_hold are the project's own rows, from the design review. The startup_off figures are from `signoff sim signoff/eritrip.toml startup --corner tt,ss_cold,ff_hot`, run when the row was added.
+The startup_off row (the start-up branch's current 1 ms after the ramp), the por_stall rows and dip_hold are the project's own rows, from the design review.
 
 ## Set-up
 
@@ -98,22 +98,22 @@ Each testbench drives the supply through 10 Ohm, drives the trim pins through 1 
 
 The decks set trtol = 1, gear integration and reltol = 1e-4 (the ripple deck keeps the default reltol). With the defaults, the divider's res_xhigh_po model can jump to a false solution at hundreds of volts during the start-up kick (see the design notes). The power-up decks start from all nodes at 0 V.
 
-The halving check of the threshold testbench's slow rate runs outside CI with `make rate-check` (ss_cold at 0, 27 and 70 C, at 0.05 and 0.025 V/ms). Its last run moved vth_fall by 0.9, 0.6 and 0.4 mV and vth_rise by 1.0, 1.0 and 1.1 mV.
+The halving check of the threshold testbench's slow rate runs outside CI with `make rate-check` (ss_cold at 0, 27 and 70 C, at 0.05 and 0.025 V/ms). Its last run, with the testbench as committed, moved vth_fall by 0.9, 0.6 and 0.4 mV and vth_rise by 1.0, 1.1 and 1.0 mV.
 
 ## Run times
 
-Each deck's time with `signoff sim signoff/eritrip.toml BENCH --corner CORNER -j 1` (one ngspice run on one thread, post script included), on this project's 8-core development machine. The threshold and ripple times were taken with nothing else running; the others with one other deck running beside them.
+Each deck's time with `signoff sim signoff/eritrip.toml BENCH --corner CORNER -j 1` (one ngspice run at a time, post script included), on this project's 8-core development machine, with nothing else running. Pinned to one core with taskset, the threshold deck's ngspice run alone took 33 s, so one core is all that a run uses.
 
 | Testbench | Condition | Time | Target |
 |---|---|---|---|
-| threshold | ss_cold, 0 C | 32 s | 20 s, missed (on the pending list) |
-| quiescent | tt | 12 s | 60 s |
-| dip | tt | 14 s | 60 s |
-| por | tt, 20 us and 1 ms ramps | 13 s and 18 s | 60 s |
-| por_stall | tt, 1.40 V | 12 s | 60 s |
-| ripple | tt | 38 s | 60 s |
-| function | tt | 40 s | 60 s |
-| startup | tt, 20 us and 1 ms ramps | 14 s and 17 s | 60 s |
+| threshold | ss_cold, 0 C | 34 s | 20 s, missed (on the pending list) |
+| quiescent | tt | 16 s | 60 s |
+| dip | tt | 16 s | 60 s |
+| por | tt, 20 us and 1 ms ramps | 18 s and 20 s | 60 s |
+| por_stall | tt, 1.40 V | 14 s | 60 s |
+| ripple | tt | 35 s | 60 s |
+| function | tt | 44 s | 60 s |
+| startup | tt, 20 us and 1 ms ramps | 16 s and 18 s | 60 s |
 
 CI_TIME_PLACEHOLDER
 
