@@ -54,7 +54,7 @@ First review
      - minor
      - The CPU budget did not add up.
      - Per-deck limits and a run count.
-     - Deck times and the time of a whole CI run, recorded in the README. The threshold deck takes 34 s at ss_cold, 0 C, against its 20 s target, and is on the pending list; every other deck is within 60 s at tt (44 s at most).
+     - Deck times and the time of a whole CI run, recorded in the README. The threshold deck takes 34 s at ss_cold, 0 C, against its 20 s target, and is on the pending list; every other deck is within 60 s at tt (44 s at most). The whole CI run on 2 cores took 932 s, against 30 minutes.
    * - R9
      - minor
      - Small errors of the plan's figures.

@@ -69,7 +69,7 @@ You need ngspice, xschem, the sky130A PDK under `$PDK_ROOT` and the `signoff` co
 
 | Path | Contents |
 |---|---|
-| `xschem/` | the five leaf cells as xschem schematics |
+| `xschem/` | the five leaf cells as xschem schematics; their first versions were typed out by short scripts that were not kept, and the .sch files are now the sources, edited directly |
 | `spice/eritrip.spice` | the top level, hand-written SPICE |
 | `benches/` | one ngspice deck for each testbench of the sign-off configuration |
 | `benches/blocks/` | block testbenches, run with `make block DECK=benches/blocks/NAME.sp CORNER=tt` |
@@ -115,5 +115,5 @@ Each deck's time with `signoff sim signoff/eritrip.toml BENCH --corner CORNER -j
 | function | tt | 44 s | 60 s |
 | startup | tt, 20 us and 1 ms ramps | 16 s and 18 s | 60 s |
 
-CI_TIME_PLACEHOLDER
+The whole CI run (`.ci/run` on a clean clone, with an empty HOME, pinned to 2 cores with taskset) took 932 s, against 30 minutes. It is the run that the results table quotes.
 
