@@ -3,15 +3,21 @@
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-CELLS := eritrip_bias eritrip_reference eritrip_divider eritrip_comparator eritrip_delay
+CELLS := eritrip_biasref eritrip_divider eritrip_comparator eritrip_delay
+DRAWN := eritrip_biasref eritrip_comparator
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(DRAWN:%=build/layout/%.mag)
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 CORNER ?= tt
 PYTHON ?= python3
+JOBS ?= 2
 
-.PHONY: all deps netlist main test lock-copy block rate-check clean
+.PHONY: all deps netlist layout main test lock-copy block rate-check crossings mismatch block-mismatch threshold-seeds clean
 
-all: netlist
+all: netlist layout
 
 # netlist leaf cells
 netlist: $(NETLISTS)
@@ -22,12 +28,20 @@ build/xschem/%.spice: xschem/%.sch
 	  -o build/xschem -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
+# draw the core cells
+layout: $(LAYOUTS)
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $<
+	@test -s $@ || { echo "magic wrote no layout for $*"; exit 1; }
+
 # python packages of the measurements
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # whole monitor at typical
-main: deps netlist
+main: deps netlist layout
 	signoff sim signoff/eritrip.toml function --corner tt
 
 # refresh the project copy of the locked limits
@@ -38,9 +52,12 @@ lock-copy:
 block: netlist
 	$(PYTHON) scripts/blockbench.py $(DECK) --corner $(CORNER)
 
-test: deps netlist
+test: deps netlist layout
 	$(PYTHON) -m pytest -v tests
-	signoff run signoff/eritrip.toml
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+	  echo "make: signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
@@ -49,3 +66,21 @@ clean:
 rate-check: netlist
 	signoff sim signoff/eritrip.toml threshold --corner ss_cold --samples 0 --out build/rate_full
 	signoff sim signoff/eritrip.toml threshold --corner ss_cold --samples 0 --at slow_rate=25 --out build/rate_half
+
+# each testbench at the crossings of the corners; writes doc/crossings.rst
+crossings: netlist layout
+	$(PYTHON) scripts/crossings.py
+
+# start-up and the whole function with 30 seeded mismatch samples
+mismatch: netlist layout
+	signoff sim signoff/eritrip.toml startup function --corner ss_cold,ff_hot --samples 30 --seed 7 --out build/mismatch
+
+# reference and comparator offset, 30 seeds each, at tt
+block-mismatch: netlist
+	$(PYTHON) scripts/block_mismatch.py -j $(JOBS)
+
+# threshold sigma at more seeds than the sign-off run's
+threshold-seeds: netlist layout
+	for seed in 2 3 7 8; do \
+	  signoff sim signoff/eritrip.toml threshold --corner tt --samples 30 --seed $$seed --out build/threshold_seed$$seed || exit 1; \
+	done

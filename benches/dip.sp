@@ -9,10 +9,18 @@
 vsupply supply 0 pwl(0 1.8 20u 1.8 21u 1.35 60u 1.35)
 rsupply supply vdd 10
 
-* nominal trim code 3'b100
-rtrim0 trim0 0 1k
-rtrim1 trim1 0 1k
-rtrim2 trim2 vdd 1k
+* trim pins tied through 1k, nominal code 3'b100; the other tie of each pin
+* is 1 TOhm, so that the code can be changed with trim_code
+.param trim_code=4
+.param trim_bit0={trim_code-2*floor(trim_code/2)}
+.param trim_bit1={floor(trim_code/2)-2*floor(trim_code/4)}
+.param trim_bit2={floor(trim_code/4)}
+rtrim0_high trim0 vdd {trim_bit0 > 0.5 ? 1k : 1T}
+rtrim0_low trim0 0 {trim_bit0 > 0.5 ? 1T : 1k}
+rtrim1_high trim1 vdd {trim_bit1 > 0.5 ? 1k : 1T}
+rtrim1_low trim1 0 {trim_bit1 > 0.5 ? 1T : 1k}
+rtrim2_high trim2 vdd {trim_bit2 > 0.5 ? 1k : 1T}
+rtrim2_low trim2 0 {trim_bit2 > 0.5 ? 1T : 1k}
 
 xdut vdd 0 trim0 trim1 trim2 rst_n eritrip
 cload rst_n 0 1p

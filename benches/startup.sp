@@ -13,10 +13,12 @@
 vsupply supply 0 pwl(0 0 {ramp_time} {vdd} {t_end} {vdd})
 rsupply supply vdd 10
 
-* bias cell on its own ammeter, with every block that it feeds
+* bias core on its own ammeter, the start-up branch on two more, with every
+* block that the bias feeds
 vbias vdd vdd_bias 0
-xbias vdd_bias 0 vbp ready eritrip_bias
-xreference vdd 0 vbp vref eritrip_reference
+vstart_source vdd start_source 0
+vstart_sink start_sink 0 0
+xbiasref vdd vdd_bias 0 vbp ready vref start_source start_sink eritrip_biasref
 xcomparator vdd 0 vbp vtap vref good bad eritrip_comparator
 xdelay vdd 0 vbp good bad ready rst_n rst eritrip_delay
 xdivider vdd 0 0 0 vdd rst vtap eritrip_divider
@@ -29,8 +31,8 @@ vramp ramp_end 0 {ramp_time}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) i(vbias) v(end_time) v(ramp_end) v(vref) v(vbp) v(xdivider.trim2_top) v(xdivider.hyst_top)
-+ @m.xbias.xmsu.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmsp.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(vdd) i(vbias) i(vstart_source) i(vstart_sink) v(end_time) v(ramp_end) v(vref) v(vbp)
++ v(xdivider.trim2_top) v(xdivider.hyst_top)
 * stop time from the source; no operating point is solved, because a false DC solution
 * at zero supply carried over into the start of a uic transient
 let stop_time = @vend[dc]
@@ -38,7 +40,7 @@ let stop_time = @vend[dc]
 * of the resistor model
 tran 0.5u $&stop_time uic
 * start-up branch: the sink from vbp and the source into vbn
-let isu = abs(@m.xbias.xmsu.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xbias.xmsp.msky130_fd_pr__pfet_01v8_lvt[id])
+let isu = abs(i(vstart_source)) + abs(i(vstart_sink))
 wrdata startup.dat v(vdd) i(vbias) v(ramp_end) isu v(vref) v(vbp) v(xdivider.trim2_top) v(xdivider.hyst_top)
 .endc
 .end

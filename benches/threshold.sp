@@ -21,10 +21,18 @@ vsupply supply 0 pwl(0 0 20u {vdd} {t_release} {vdd} {t_high} {level_high} {t_lo
 + {t_bottom} {level_bottom} {t_rise_low} {rise_low} {t_rise_high} {rise_high} {t_end} {rise_high})
 rsupply supply vdd 10
 
-* nominal trim code 3'b100
-rtrim0 trim0 0 1k
-rtrim1 trim1 0 1k
-rtrim2 trim2 vdd 1k
+* trim pins tied through 1k, nominal code 3'b100; the other tie of each pin
+* is 1 TOhm, so that the code can be changed with trim_code
+.param trim_code=4
+.param trim_bit0={trim_code-2*floor(trim_code/2)}
+.param trim_bit1={floor(trim_code/2)-2*floor(trim_code/4)}
+.param trim_bit2={floor(trim_code/4)}
+rtrim0_high trim0 vdd {trim_bit0 > 0.5 ? 1k : 1T}
+rtrim0_low trim0 0 {trim_bit0 > 0.5 ? 1T : 1k}
+rtrim1_high trim1 vdd {trim_bit1 > 0.5 ? 1k : 1T}
+rtrim1_low trim1 0 {trim_bit1 > 0.5 ? 1T : 1k}
+rtrim2_high trim2 vdd {trim_bit2 > 0.5 ? 1k : 1T}
+rtrim2_low trim2 0 {trim_bit2 > 0.5 ? 1T : 1k}
 
 * stop time and ramp bottom as node voltages for the control script
 vend end_time 0 {t_end}
@@ -55,12 +63,13 @@ meas tran t_fast_rise when good_offset=0 rise=1 td=$&ramp_bottom
 meas tran fast_fall find supply_level at=$&t_fast_fall
 meas tran fast_rise find supply_level at=$&t_fast_rise
 
-* cross a 30 mV window slowly at each edge, placed on the side where the fast pass lags
+* cross a 55 mV window slowly at each edge, placed on the side where the fast pass lags;
+* the extracted comparator lags the fast pass by up to about 45 mV at ss_cold, 0 C
 let window_release = t_power_release + 20u
-let window_high = fast_fall + 0.025
+let window_high = fast_fall + 0.050
 let window_low = fast_fall - 0.005
 let window_bottom = window_low - 0.030
-let window_rise_low = fast_rise - 0.025
+let window_rise_low = fast_rise - 0.050
 let window_rise_high = fast_rise + 0.005
 alterparam t_release=$&window_release
 alterparam level_high=$&window_high

@@ -88,3 +88,33 @@ Deck run times
 --------------
 
 The ripple testbench took 95 s at tt with reltol = 1e-4, which rejected 7017 of 21315 time points on the 10 MHz sine. It starts from the settled operating point and holds no comparator decision, and with the default reltol = 1e-3 it took 29 s with 9 rejected points (35 s through signoff sim with its post script), while rst_min moved by 0.5 mV. The threshold testbench takes 34 s at ss_cold, 0 C, on one thread. Steps of up to 5 us in its first pass, which only locates the edges, brought it to 30 s. In the next full CI run, though, two of the 30 mismatch samples at tt reached false solutions at the rising decision of the second pass (vtap at 154 V, and trim2_top at -1.1 V), although the edges of the first pass had moved by only 9 uV. The 5 us steps were dropped. Steps of up to 5 us in both passes, reltol = 1e-3, or 1 TOhm node shunts with the 5 us first pass all let the divider reach false solutions in some runs (vtap at -5429 V at ff_hot, 0 C; vtap at 6.1 V at ss_cold, 27 C; trim2_top at -0.95 V at ss_cold, 0 C, as reset was released). About three quarters of the deck's time goes into device evaluation of some 190 MOSFETs and 93 resistor units at 1 us steps, and the deck stays above its 20 s target.
+
+Divider false states under mismatch
+-----------------------------------
+
+Two seeded samples of the first release ended with hyst_top and trim2_top held between -0.4 and -1 V (threshold at tt, seed 8, sample 80004, and start-up at ss_cold, seed 7, sample 70016). Both reproduce only in the HSPICE-compatible mode of the sign-off runs, and in the default mode of ngspice they ran clean. In the start-up sample the release of reset turned the hysteresis switch off, and in the next time step the node between the first two hysteresis units went to -16.8 V and then to -44 V, with 1.9 mA circulating through the switch and the 10.4 um units. No such state solves the circuit: the node sits 44 V below a grounded junction. The gate edge's kick on hyst_top started a Newton step onto the far branch of the body resistor's voltage coefficient, which the short units reach at the lowest voltage. The divider is now built of res_xhigh_po_1p41 units (W = 1.41 um, L = 121.70 um and 11.07 um), and both samples, rerun with only the divider changed, held every divider node within 11 mV of the rails. The seeded runs of the whole monitor that cover this (threshold at tt with seeds 2, 3, 7 and 8, start-up at ss_cold with seed 7) are in the README.
+
+Tap slowed by the wider divider
+-------------------------------
+
+At the same 9 MOhm, the 1.41 um units have 4.4 times the body area of the 0.69 um units, and their capacitance to substrate slowed the tap. The dip testbench at ss_cold with trim code 3'b000 (the lowest threshold, so the least overdrive) took 12.6 us to assert reset, against at most 10 us, and 7.5 us at the nominal code. Halving the string to 4.5 MOhm (400 nA) brings the tap's time constant back to that of the first release, and the same run asserted in 6.3 us. The ratio mismatch of the string, from the kit's mismatch coefficient, is then about 1.3 mV at vdd, inside its 1.5 mV budget.
+
+Bias loop settling after the start-up
+-------------------------------------
+
+With its loads on vbp (about 14 pF, of which the reference's copies are half), the bias loop settles with a time constant near 30 us, and the start-up left the core well away from its settled state. On a 20 us ramp the core current 50 us after the ramp was 9 % above its settled value at tt and ss_cold. Sweeps of the start-up strength showed a narrow optimum: a stronger sink from vbp (MSU at L = 4 um) gave 1.06, 1.01 and 1.06 at tt, ss_cold and ff_hot, and weaker or stronger variants 1.10 to 1.16. Doubling every matched width (for the reference's mismatch, below) without more current would have doubled the time constant. The core therefore doubles its current at the same density (Rb, R1 and R2 halved), which keeps the loop's speed, and the push of MSP on vbn is weaker (W = 0.42 um, L = 8 um), because its overdrive at 1.2 V supply left vbn 130 mV high when ready rose. On the extracted core the ratio is 1.038, 0.995 and 1.029 at tt, ss_cold and ff_hot.
+
+Reference temperature coefficient after the resize
+--------------------------------------------------
+
+The first resize doubled the core and I2 and halved R1 and R2, but left I1 and the pnp as they were. R1 then took twice the share of the emitter current, and the pnp's current swung from 6 to 29 nA over temperature. vref moved 9.5 mV from 0 to 70 C at tt, against 1.7 mV before, and the threshold 24 mV. I1, its cascode and the pnp now double as well (two pnps in parallel), and vref moves 1.4 mV (0.6015, 0.6029, 0.6028 V at 0, 27 and 70 C).
+
+Rising trip read on the window edge
+-----------------------------------
+
+The extracted comparator lags the fast pass of the threshold testbench by up to about 45 mV on the rising edge at ss_cold, 0 C. The slow window started 25 mV below the fast trip, above the true trip point, so the comparator was already overdriven when the window began, answered 20 us later, and the rising trip read 14 mV high (hysteresis 61.8 mV against at most 60 mV). The windows now start 50 mV past the fast trip, and the measurement refuses a trip less than 5 mV into its slow window, which a synthetic case tests.
+
+Comparator offset over its budget
+---------------------------------
+
+Growing M3 and M4 to W = 2.85 um, L = 19 um brought the offset sigma from 2.3 to 1.53 mV over 30 seeds at tt, against the budget of 1.0 mV. One-sigma threshold shifts, device by device, give 0.96 mV from the input pair, 0.77 mV from the mirror, 0.50 mV from the clamp's M8 and M16 and 0.29 mV from M20 and M21. Reaching 1.0 mV would take about 2.5 times the pair's area, which the tap's filter and the assert time would have to carry. The porting testbench also shows that the clamp devices still conduct at the trip point, so the first stage's gain is about 6 rather than 150, and the threshold difference between M4 at L = 19 um and M6 at L = 8 um appears as 2.2 mV of systematic offset at the input (5.4 mV at vdd, inside the 8 mV budget).

@@ -30,7 +30,7 @@ def measure(waveform):
     early = average_current(waveform, ramp_end + EARLY)
     late = average_current(waveform, ramp_end + LATE)
     ratio = 0.0 if late < NO_START else early / late
-    # the start-up devices' drain currents, summed as magnitudes by the deck
+    # the start-up branch's two port currents, summed as magnitudes by the deck
     startup_settled = average_current(waveform, ramp_end + LATE, STARTUP)
     return {"ibias_ratio": ratio, "ibias_settled": late * 1e9, "isu_settled": startup_settled * 1e9}
 

@@ -3,8 +3,9 @@
 .subckt eritrip vdd vss trim0 trim1 trim2 rst_n
 
 * blocks
-xbias vdd vss vbp ready eritrip_bias
-xreference vdd vss vbp vref eritrip_reference
+* bias core and reference in one cell, its core supply and start-up
+* ports joined here
+xbiasref vdd vdd vss vbp ready vref vdd vss eritrip_biasref
 xcomparator vdd vss vbp vtap vref good bad eritrip_comparator
 xdelay vdd vss vbp good bad ready rst_n rst eritrip_delay
 

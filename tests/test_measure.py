@@ -50,6 +50,11 @@ def test_threshold_crossing_outside_slow_window_fails():
         threshold.measure(load("threshold_fast.dat", threshold))
 
 
+def test_threshold_late_answer_at_window_start_fails():
+    with pytest.raises(MeasurementError, match="rising edge only"):
+        threshold.measure(load("threshold_late_window.dat", threshold))
+
+
 # quiescent
 
 def test_quiescent_known_current():

@@ -54,8 +54,8 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M3
-W=1.2
-L=8
+W=2.85
+L=19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -68,8 +68,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M4
-W=1.2
-L=8
+W=2.85
+L=19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -235,36 +235,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/capa.sym} 0 300 0 0 {name=C1
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/capa.sym} 160 300 0 0 {name=C2
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/capa.sym} 320 300 0 0 {name=C3
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/capa.sym} 480 300 0 0 {name=C4
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/capa.sym} 640 300 0 0 {name=C5
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/capa.sym} 800 300 0 0 {name=C6
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
 C {lab_pin.sym} 20 -370 0 0 {name=l1 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 -430 0 0 {name=l2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 -400 0 0 {name=l3 sig_type=std_logic lab=vbp}
@@ -330,22 +300,10 @@ C {lab_pin.sym} 2420 -230 0 0 {name=l63 sig_type=std_logic lab=good}
 C {lab_pin.sym} 2420 -170 0 0 {name=l64 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2380 -200 0 0 {name=l65 sig_type=std_logic lab=bad}
 C {lab_pin.sym} 2420 -200 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 0 270 0 0 {name=l67 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 0 330 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 160 270 0 0 {name=l69 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 160 330 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 270 0 0 {name=l71 sig_type=std_logic lab=out1}
-C {lab_pin.sym} 320 330 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 480 270 0 0 {name=l73 sig_type=std_logic lab=out2}
-C {lab_pin.sym} 480 330 0 0 {name=l74 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 640 270 0 0 {name=l75 sig_type=std_logic lab=clamp}
-C {lab_pin.sym} 640 330 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 800 270 0 0 {name=l77 sig_type=std_logic lab=stack}
-C {lab_pin.sym} 800 330 0 0 {name=l78 sig_type=std_logic lab=vss}
 T {tail 100 nA, ten vbp units merged} 60 -420 0 0 0.2 0.2 {}
 T {W=32 L=8 keeps the pair share of offset sigma near 0.8 mV} 60 -220 0 0 0.2 0.2 {}
 T {well on tail to keep supply off the inputs} 460 -220 0 0 0.2 0.2 {}
-T {mirror load, W=1.2 L=8 like M6, small to keep out1 light} 60 -20 0 0 0.2 0.2 {}
+T {W=2.85 L=19 keeps the W/L of M6 at 54 um2 to cut the mirror's share of the offset, and L stays in the 8 to 20.2 um model bin} 60 -20 0 0 0.2 0.2 {}
 T {50 nA, five vbp units merged} 860 -420 0 0 0.2 0.2 {}
 T {(W/L)6/(W/L)4 = 2 (W/L)7/(W/L)5, so (W/L)6 = (W/L)4 at I7 = I5/2} 860 -20 0 0 0.2 0.2 {}
 T {one vbp unit} 1310 -420 0 0 0.2 0.2 {}
@@ -355,12 +313,6 @@ T {holds out1 near 100 mV below M6 turn-on} 1710 -220 0 0 0.2 0.2 {}
 T {copy of M8 on the mirror side cancels its leakage at the trip point} 1710 -20 0 0 0.2 0.2 {}
 T {W=0.6 L=0.7 puts the threshold near the out2 balance level, shorter L leaks at ff_hot} 2160 -420 0 0 0.2 0.2 {}
 T {L=1 keeps lvt leakage low when good is low} 2460 -420 0 0 0.2 0.2 {}
-T {wire-load estimate} -20 340 0 0 0.2 0.2 {}
-T {wire-load estimate} 140 340 0 0 0.2 0.2 {}
-T {wire-load estimate} 300 340 0 0 0.2 0.2 {}
-T {wire-load estimate} 460 340 0 0 0.2 0.2 {}
-T {wire-load estimate} 620 340 0 0 0.2 0.2 {}
-T {wire-load estimate} 780 340 0 0 0.2 0.2 {}
 T {Brown-out comparator} -400 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 -200 0 0 {name=M17
 W=0.42
@@ -470,30 +422,6 @@ C {lab_pin.sym} 4420 -170 0 0 {name=l121 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4420 -230 0 0 {name=l122 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 4380 -200 0 0 {name=l123 sig_type=std_logic lab=hgate}
 C {lab_pin.sym} 4420 -200 0 0 {name=l124 sig_type=std_logic lab=mirror}
-C {devices/capa.sym} 960 300 0 0 {name=C7
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 960 270 0 0 {name=l125 sig_type=std_logic lab=level}
-C {lab_pin.sym} 960 330 0 0 {name=l126 sig_type=std_logic lab=vss}
-T {wire-load estimate} 940 340 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1120 300 0 0 {name=C8
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1120 270 0 0 {name=l127 sig_type=std_logic lab=hgate}
-C {lab_pin.sym} 1120 330 0 0 {name=l128 sig_type=std_logic lab=vss}
-T {wire-load estimate} 1100 340 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1280 300 0 0 {name=C9
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1280 270 0 0 {name=l129 sig_type=std_logic lab=sink}
-C {lab_pin.sym} 1280 330 0 0 {name=l130 sig_type=std_logic lab=vss}
-T {wire-load estimate} 1260 340 0 0 0.2 0.2 {}
 T {W=0.42, half of M10 at half its current, so level sits at the stack level} 2860 -220 0 0 0.2 0.2 {}
 T {W=3, seven times M20, about 1.5 nA in M20 at the trip point} 3260 -220 0 0 0.2 0.2 {}
 T {in series with M19, halves the bias current to about 5 nA} 3660 -220 0 0 0.2 0.2 {}

@@ -11,357 +11,357 @@ C {devices/ipin.sym} -400 -110 0 0 {name=p4 lab=trim1}
 C {devices/ipin.sym} -400 -80 0 0 {name=p5 lab=trim2}
 C {devices/ipin.sym} -400 -50 0 0 {name=p6 lab=hyst}
 C {devices/opin.sym} -400 -20 0 0 {name=p7 lab=vtap}
-T {upper string, 15 units of 360k} -40 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 0 0 0 0 {name=RU1
-L=114
-model=res_xhigh_po_0p69
+T {upper string, 15 units of 180k} -40 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 0 0 0 0 {name=RU1
+L=121.70
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l8 lab=vdd}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l9 lab=upper1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l10 lab=vss}
-T {W=0.69 L=114, 360k unit} 40 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 0 100 0 0 {name=RU2
-L=114
-model=res_xhigh_po_0p69
+T {W=1.41 L=121.70, 180k unit. The wide units halve the ratio mismatch of the 0.69 um units, and the string carries 400 nA so that its own substrate capacitance keeps the tap time constant near 1 us} 40 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 0 100 0 0 {name=RU2
+L=121.70
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 70 0 0 {name=l11 lab=upper1}
 C {devices/lab_pin.sym} 0 130 0 0 {name=l12 lab=upper2}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l13 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 0 200 0 0 {name=RU3
-L=114
-model=res_xhigh_po_0p69
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 0 200 0 0 {name=RU3
+L=121.70
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l14 lab=upper2}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l15 lab=upper3}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 0 300 0 0 {name=RU4
-L=114
-model=res_xhigh_po_0p69
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 0 300 0 0 {name=RU4
+L=121.70
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l17 lab=upper3}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l18 lab=upper4}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l19 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 0 400 0 0 {name=RU5
-L=114
-model=res_xhigh_po_0p69
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 0 400 0 0 {name=RU5
+L=121.70
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 370 0 0 {name=l20 lab=upper4}
 C {devices/lab_pin.sym} 0 430 0 0 {name=l21 lab=upper5}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l22 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 0 500 0 0 {name=RU6
-L=114
-model=res_xhigh_po_0p69
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 0 500 0 0 {name=RU6
+L=121.70
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 470 0 0 {name=l23 lab=upper5}
 C {devices/lab_pin.sym} 0 530 0 0 {name=l24 lab=upper6}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l25 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 0 600 0 0 {name=RU7
-L=114
-model=res_xhigh_po_0p69
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 0 600 0 0 {name=RU7
+L=121.70
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l26 lab=upper6}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l27 lab=upper7}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l28 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 0 700 0 0 {name=RU8
-L=114
-model=res_xhigh_po_0p69
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 0 700 0 0 {name=RU8
+L=121.70
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 670 0 0 {name=l29 lab=upper7}
 C {devices/lab_pin.sym} 0 730 0 0 {name=l30 lab=upper8}
 C {devices/lab_pin.sym} -20 700 0 0 {name=l31 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 0 800 0 0 {name=RU9
-L=114
-model=res_xhigh_po_0p69
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 0 800 0 0 {name=RU9
+L=121.70
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 770 0 0 {name=l32 lab=upper8}
 C {devices/lab_pin.sym} 0 830 0 0 {name=l33 lab=upper9}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l34 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 0 900 0 0 {name=RU10
-L=114
-model=res_xhigh_po_0p69
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 0 900 0 0 {name=RU10
+L=121.70
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 870 0 0 {name=l35 lab=upper9}
 C {devices/lab_pin.sym} 0 930 0 0 {name=l36 lab=upper10}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l37 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 0 1000 0 0 {name=RU11
-L=114
-model=res_xhigh_po_0p69
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 0 1000 0 0 {name=RU11
+L=121.70
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 970 0 0 {name=l38 lab=upper10}
 C {devices/lab_pin.sym} 0 1030 0 0 {name=l39 lab=upper11}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l40 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 0 1100 0 0 {name=RU12
-L=114
-model=res_xhigh_po_0p69
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 0 1100 0 0 {name=RU12
+L=121.70
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 1070 0 0 {name=l41 lab=upper11}
 C {devices/lab_pin.sym} 0 1130 0 0 {name=l42 lab=upper12}
 C {devices/lab_pin.sym} -20 1100 0 0 {name=l43 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 0 1200 0 0 {name=RU13
-L=114
-model=res_xhigh_po_0p69
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 0 1200 0 0 {name=RU13
+L=121.70
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 1170 0 0 {name=l44 lab=upper12}
 C {devices/lab_pin.sym} 0 1230 0 0 {name=l45 lab=upper13}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l46 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 0 1300 0 0 {name=RU14
-L=114
-model=res_xhigh_po_0p69
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 0 1300 0 0 {name=RU14
+L=121.70
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 1270 0 0 {name=l47 lab=upper13}
 C {devices/lab_pin.sym} 0 1330 0 0 {name=l48 lab=upper14}
 C {devices/lab_pin.sym} -20 1300 0 0 {name=l49 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 0 1400 0 0 {name=RU15
-L=114
-model=res_xhigh_po_0p69
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 0 1400 0 0 {name=RU15
+L=121.70
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 1370 0 0 {name=l50 lab=upper14}
 C {devices/lab_pin.sym} 0 1430 0 0 {name=l51 lab=vtap}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l52 lab=vss}
-T {lower string, 9 units of 360k} 560 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 600 0 0 0 {name=RL1
-L=114
-model=res_xhigh_po_0p69
+T {lower string, 9 units of 180k} 560 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 600 0 0 0 {name=RL1
+L=121.70
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l53 lab=vtap}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l54 lab=lower1}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l55 lab=vss}
-T {W=0.69 L=114, same unit as upper string} 640 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 600 100 0 0 {name=RL2
-L=114
-model=res_xhigh_po_0p69
+T {W=1.41 L=121.70, same unit as upper string} 640 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 600 100 0 0 {name=RL2
+L=121.70
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 600 70 0 0 {name=l56 lab=lower1}
 C {devices/lab_pin.sym} 600 130 0 0 {name=l57 lab=lower2}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l58 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 600 200 0 0 {name=RL3
-L=114
-model=res_xhigh_po_0p69
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 600 200 0 0 {name=RL3
+L=121.70
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 600 170 0 0 {name=l59 lab=lower2}
 C {devices/lab_pin.sym} 600 230 0 0 {name=l60 lab=lower3}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l61 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 600 300 0 0 {name=RL4
-L=114
-model=res_xhigh_po_0p69
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 600 300 0 0 {name=RL4
+L=121.70
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 600 270 0 0 {name=l62 lab=lower3}
 C {devices/lab_pin.sym} 600 330 0 0 {name=l63 lab=lower4}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l64 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 600 400 0 0 {name=RL5
-L=114
-model=res_xhigh_po_0p69
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 600 400 0 0 {name=RL5
+L=121.70
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 600 370 0 0 {name=l65 lab=lower4}
 C {devices/lab_pin.sym} 600 430 0 0 {name=l66 lab=lower5}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l67 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 600 500 0 0 {name=RL6
-L=114
-model=res_xhigh_po_0p69
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 600 500 0 0 {name=RL6
+L=121.70
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 600 470 0 0 {name=l68 lab=lower5}
 C {devices/lab_pin.sym} 600 530 0 0 {name=l69 lab=lower6}
 C {devices/lab_pin.sym} 580 500 0 0 {name=l70 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 600 600 0 0 {name=RL7
-L=114
-model=res_xhigh_po_0p69
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 600 600 0 0 {name=RL7
+L=121.70
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 600 570 0 0 {name=l71 lab=lower6}
 C {devices/lab_pin.sym} 600 630 0 0 {name=l72 lab=lower7}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l73 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 600 700 0 0 {name=RL8
-L=114
-model=res_xhigh_po_0p69
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 600 700 0 0 {name=RL8
+L=121.70
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 600 670 0 0 {name=l74 lab=lower7}
 C {devices/lab_pin.sym} 600 730 0 0 {name=l75 lab=lower8}
 C {devices/lab_pin.sym} 580 700 0 0 {name=l76 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 600 800 0 0 {name=RL9
-L=114
-model=res_xhigh_po_0p69
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 600 800 0 0 {name=RL9
+L=121.70
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 600 770 0 0 {name=l77 lab=lower8}
 C {devices/lab_pin.sym} 600 830 0 0 {name=l78 lab=trim2_top}
 C {devices/lab_pin.sym} 580 800 0 0 {name=l79 lab=vss}
-T {trim2 segment, 8 units of 32.7k} 1160 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1200 0 0 0 {name=RTRIM2_1
-L=10.4
-model=res_xhigh_po_0p69
+T {trim2 segment, 8 units of 16.4k} 1160 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1200 0 0 0 {name=RTRIM2_1
+L=11.07
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l80 lab=trim2_top}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l81 lab=trim2_1}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l82 lab=vss}
-T {W=0.69 L=10.4, 1/11 of the main unit} 1240 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1200 100 0 0 {name=RTRIM2_2
-L=10.4
-model=res_xhigh_po_0p69
+T {W=1.41 L=11.07, 1/11 of the main unit} 1240 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1200 100 0 0 {name=RTRIM2_2
+L=11.07
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1200 70 0 0 {name=l83 lab=trim2_1}
 C {devices/lab_pin.sym} 1200 130 0 0 {name=l84 lab=trim2_2}
 C {devices/lab_pin.sym} 1180 100 0 0 {name=l85 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1200 200 0 0 {name=RTRIM2_3
-L=10.4
-model=res_xhigh_po_0p69
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1200 200 0 0 {name=RTRIM2_3
+L=11.07
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1200 170 0 0 {name=l86 lab=trim2_2}
 C {devices/lab_pin.sym} 1200 230 0 0 {name=l87 lab=trim2_3}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l88 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1200 300 0 0 {name=RTRIM2_4
-L=10.4
-model=res_xhigh_po_0p69
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1200 300 0 0 {name=RTRIM2_4
+L=11.07
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1200 270 0 0 {name=l89 lab=trim2_3}
 C {devices/lab_pin.sym} 1200 330 0 0 {name=l90 lab=trim2_4}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l91 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1200 400 0 0 {name=RTRIM2_5
-L=10.4
-model=res_xhigh_po_0p69
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1200 400 0 0 {name=RTRIM2_5
+L=11.07
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1200 370 0 0 {name=l92 lab=trim2_4}
 C {devices/lab_pin.sym} 1200 430 0 0 {name=l93 lab=trim2_5}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l94 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1200 500 0 0 {name=RTRIM2_6
-L=10.4
-model=res_xhigh_po_0p69
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1200 500 0 0 {name=RTRIM2_6
+L=11.07
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1200 470 0 0 {name=l95 lab=trim2_5}
 C {devices/lab_pin.sym} 1200 530 0 0 {name=l96 lab=trim2_6}
 C {devices/lab_pin.sym} 1180 500 0 0 {name=l97 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1200 600 0 0 {name=RTRIM2_7
-L=10.4
-model=res_xhigh_po_0p69
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1200 600 0 0 {name=RTRIM2_7
+L=11.07
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1200 570 0 0 {name=l98 lab=trim2_6}
 C {devices/lab_pin.sym} 1200 630 0 0 {name=l99 lab=trim2_7}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l100 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1200 700 0 0 {name=RTRIM2_8
-L=10.4
-model=res_xhigh_po_0p69
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1200 700 0 0 {name=RTRIM2_8
+L=11.07
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1200 670 0 0 {name=l101 lab=trim2_7}
 C {devices/lab_pin.sym} 1200 730 0 0 {name=l102 lab=trim1_top}
 C {devices/lab_pin.sym} 1180 700 0 0 {name=l103 lab=vss}
-T {trim1 segment, 4 units of 32.7k} 1660 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1700 0 0 0 {name=RTRIM1_1
-L=10.4
-model=res_xhigh_po_0p69
+T {trim1 segment, 4 units of 16.4k} 1660 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1700 0 0 0 {name=RTRIM1_1
+L=11.07
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1700 -30 0 0 {name=l104 lab=trim1_top}
 C {devices/lab_pin.sym} 1700 30 0 0 {name=l105 lab=trim1_1}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l106 lab=vss}
-T {W=0.69 L=10.4, 1/11 of the main unit} 1740 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1700 100 0 0 {name=RTRIM1_2
-L=10.4
-model=res_xhigh_po_0p69
+T {W=1.41 L=11.07, 1/11 of the main unit} 1740 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1700 100 0 0 {name=RTRIM1_2
+L=11.07
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1700 70 0 0 {name=l107 lab=trim1_1}
 C {devices/lab_pin.sym} 1700 130 0 0 {name=l108 lab=trim1_2}
 C {devices/lab_pin.sym} 1680 100 0 0 {name=l109 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1700 200 0 0 {name=RTRIM1_3
-L=10.4
-model=res_xhigh_po_0p69
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1700 200 0 0 {name=RTRIM1_3
+L=11.07
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1700 170 0 0 {name=l110 lab=trim1_2}
 C {devices/lab_pin.sym} 1700 230 0 0 {name=l111 lab=trim1_3}
 C {devices/lab_pin.sym} 1680 200 0 0 {name=l112 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1700 300 0 0 {name=RTRIM1_4
-L=10.4
-model=res_xhigh_po_0p69
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1700 300 0 0 {name=RTRIM1_4
+L=11.07
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1700 270 0 0 {name=l113 lab=trim1_3}
 C {devices/lab_pin.sym} 1700 330 0 0 {name=l114 lab=trim0_top}
 C {devices/lab_pin.sym} 1680 300 0 0 {name=l115 lab=vss}
-T {trim0 segment, 2 units of 32.7k} 2160 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2200 0 0 0 {name=RTRIM0_1
-L=10.4
-model=res_xhigh_po_0p69
+T {trim0 segment, 2 units of 16.4k} 2160 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2200 0 0 0 {name=RTRIM0_1
+L=11.07
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2200 -30 0 0 {name=l116 lab=trim0_top}
 C {devices/lab_pin.sym} 2200 30 0 0 {name=l117 lab=trim0_1}
 C {devices/lab_pin.sym} 2180 0 0 0 {name=l118 lab=vss}
-T {W=0.69 L=10.4, 1/11 of the main unit} 2240 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2200 100 0 0 {name=RTRIM0_2
-L=10.4
-model=res_xhigh_po_0p69
+T {W=1.41 L=11.07, 1/11 of the main unit} 2240 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2200 100 0 0 {name=RTRIM0_2
+L=11.07
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2200 70 0 0 {name=l119 lab=trim0_1}
 C {devices/lab_pin.sym} 2200 130 0 0 {name=l120 lab=hyst_top}
 C {devices/lab_pin.sym} 2180 100 0 0 {name=l121 lab=vss}
-T {hyst segment, 5 units of 32.7k} 2660 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2700 0 0 0 {name=RHYST_1
-L=10.4
-model=res_xhigh_po_0p69
+T {hyst segment, 5 units of 16.4k} 2660 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2700 0 0 0 {name=RHYST_1
+L=11.07
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2700 -30 0 0 {name=l122 lab=hyst_top}
 C {devices/lab_pin.sym} 2700 30 0 0 {name=l123 lab=hyst_1}
 C {devices/lab_pin.sym} 2680 0 0 0 {name=l124 lab=vss}
-T {W=0.69 L=10.4, 1/11 of the main unit} 2740 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2700 100 0 0 {name=RHYST_2
-L=10.4
-model=res_xhigh_po_0p69
+T {W=1.41 L=11.07, 1/11 of the main unit} 2740 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2700 100 0 0 {name=RHYST_2
+L=11.07
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2700 70 0 0 {name=l125 lab=hyst_1}
 C {devices/lab_pin.sym} 2700 130 0 0 {name=l126 lab=hyst_2}
 C {devices/lab_pin.sym} 2680 100 0 0 {name=l127 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2700 200 0 0 {name=RHYST_3
-L=10.4
-model=res_xhigh_po_0p69
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2700 200 0 0 {name=RHYST_3
+L=11.07
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2700 170 0 0 {name=l128 lab=hyst_2}
 C {devices/lab_pin.sym} 2700 230 0 0 {name=l129 lab=hyst_3}
 C {devices/lab_pin.sym} 2680 200 0 0 {name=l130 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2700 300 0 0 {name=RHYST_4
-L=10.4
-model=res_xhigh_po_0p69
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2700 300 0 0 {name=RHYST_4
+L=11.07
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2700 270 0 0 {name=l131 lab=hyst_3}
 C {devices/lab_pin.sym} 2700 330 0 0 {name=l132 lab=hyst_4}
 C {devices/lab_pin.sym} 2680 300 0 0 {name=l133 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2700 400 0 0 {name=RHYST_5
-L=10.4
-model=res_xhigh_po_0p69
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2700 400 0 0 {name=RHYST_5
+L=11.07
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2700 370 0 0 {name=l134 lab=hyst_4}
@@ -386,7 +386,7 @@ C {devices/lab_pin.sym} 3220 -30 0 0 {name=l137 lab=trim2_top}
 C {devices/lab_pin.sym} 3180 0 0 0 {name=l138 lab=trim2}
 C {devices/lab_pin.sym} 3220 30 0 0 {name=l139 lab=trim1_top}
 C {devices/lab_pin.sym} 3220 0 0 0 {name=l140 lab=vss}
-T {W=4 L=0.15, Ron 0.7k at 1.0 V gate, leak 3 pA at ff 70 C. nrd and nrs are 0 because the contact resistance is nothing against a 33k segment, and its internal node stalled the simulator} 3240 -10 0 0 0.2 0.2 {}
+T {W=4 L=0.15, Ron 0.7k at 1.0 V gate, leak 3 pA at ff 70 C. nrd and nrs are 0 because the contact resistance is nothing against a 16k segment, and its internal node stalled the simulator} 3240 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 200 0 0 {name=MSTRIM1
 L=0.15
 W=4

@@ -1,7 +1,6 @@
 * bias and reference start-up on a 1 ms ramp
 .include header.spice
-.include ../../xschem/eritrip_bias.spice
-.include ../../xschem/eritrip_reference.spice
+.include ../../xschem/eritrip_biasref.spice
 
 .param tramp=1m
 
@@ -11,8 +10,7 @@ rsup sup vdd 10
 vbias vdd vddb 0
 
 * cells under test
-xbias vddb 0 vbp ready eritrip_bias
-xref vdd 0 vbp vref eritrip_reference
+xcore vdd vddb 0 vbp ready vref vddb 0 eritrip_biasref
 
 * extra vbp load of 20 units, drains into a diode through an ammeter
 xl1 dl vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -42,12 +40,12 @@ xnd dn dn 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.
 xgate 0 ready 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .control
-save v(vdd) v(vbp) v(ready) v(vref) v(xbias.vbn) i(vload) @m.xbias.xmsu.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmsp.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(vdd) v(vbp) v(ready) v(vref) v(xcore.vbn) i(vload) @m.xcore.xmsu.msky130_fd_pr__nfet_01v8[id] @m.xcore.xmsp.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 1u 2m 0 2u
 
 * convert the load current into the current of one 20 nA branch
 let ibranch = i(vload) / 10
-let isu = abs(@m.xbias.xmsu.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xbias.xmsp.msky130_fd_pr__pfet_01v8_lvt[id])
+let isu = abs(@m.xcore.xmsu.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xcore.xmsp.msky130_fd_pr__pfet_01v8_lvt[id])
 
 meas tran ibias_settled find ibranch at=2m
 meas tran ibias_early find ibranch at=1.05m
@@ -63,7 +61,7 @@ meas tran ready_at_1v0 find v(ready) when v(vdd)=1.0 rise=1
 meas tran ibranch_at_1v0 find ibranch when v(vdd)=1.0 rise=1
 meas tran vref_settled find v(vref) at=2m
 meas tran vbp_settled find v(vbp) at=2m
-meas tran vbn_settled find v(xbias.vbn) at=2m
+meas tran vbn_settled find v(xcore.vbn) at=2m
 
 echo "ibias_settled = $&ibias_settled"
 echo "ibias_ratio = $&ibias_ratio"

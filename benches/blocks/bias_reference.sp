@@ -1,7 +1,6 @@
 * bias and reference start-up
 .include header.spice
-.include ../../xschem/eritrip_bias.spice
-.include ../../xschem/eritrip_reference.spice
+.include ../../xschem/eritrip_biasref.spice
 
 .param tramp=20u
 
@@ -11,8 +10,7 @@ rsup sup vdd 10
 vbias vdd vddb 0
 
 * cells under test
-xbias vddb 0 vbp ready eritrip_bias
-xref vdd 0 vbp vref eritrip_reference
+xcore vdd vddb 0 vbp ready vref vddb 0 eritrip_biasref
 
 * extra vbp load of 20 units, drains into a diode through an ammeter
 xl1 dl vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -42,12 +40,12 @@ xnd dn dn 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.
 xgate 0 ready 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .control
-save v(vdd) v(vbp) v(ready) v(vref) v(xbias.vbn) i(vload) i(vbias) @m.xbias.xmsu.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmsp.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(vdd) v(vbp) v(ready) v(vref) v(xcore.vbn) i(vload) i(vbias) @m.xcore.xmsu.msky130_fd_pr__nfet_01v8[id] @m.xcore.xmsp.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 0.2u 1.4m 0 1u
 
 * take the current of one 20 nA branch from the load
 let ibranch = i(vload) / 10
-let isu = abs(@m.xbias.xmsu.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xbias.xmsp.msky130_fd_pr__pfet_01v8_lvt[id])
+let isu = abs(@m.xcore.xmsu.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xcore.xmsp.msky130_fd_pr__pfet_01v8_lvt[id])
 
 meas tran ibias_settled find ibranch at=1m
 meas tran ibias_early find ibranch at=70u
@@ -66,7 +64,7 @@ meas tran ibias_1v0 find ibranch at=1.4m
 meas tran isu_1v0 find isu at=1.4m
 meas tran ready_1v0 find v(ready) at=1.4m
 meas tran vbp_settled find v(vbp) at=1m
-meas tran vbn_settled find v(xbias.vbn) at=1m
+meas tran vbn_settled find v(xcore.vbn) at=1m
 meas tran vbp_1v0 find v(vbp) at=1.4m
 meas tran icell_settled find i(vbias) at=1m
 

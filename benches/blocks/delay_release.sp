@@ -70,9 +70,11 @@ meas tran rerelease_time when v(rst_n)=$&rise_level rise=1 from=905u
 let rerelease_delay = rerelease_time - 905.0025u
 echo "rerelease_delay = $&rerelease_delay"
 
-* report the charging and settled supply currents of the delay cell
+* report the supply currents of the delay cell: held in reset, charging and settled
+meas tran asserted_current avg i(vsense) from=25u to=29u
 meas tran charging_current avg i(vsense) from=60u to=100u
 meas tran settled_current avg i(vsense) from=880u to=895u
+echo "asserted_current = $&asserted_current"
 echo "charging_current = $&charging_current"
 echo "settled_current = $&settled_current"
 .endc

@@ -1,15 +1,13 @@
 * reference with one mismatch draw
 .include header.spice
-.include ../../xschem/eritrip_bias.spice
-.include ../../xschem/eritrip_reference.spice
+.include ../../xschem/eritrip_biasref.spice
 
 * supply ramp from 0 V in 20 us
 vsup sup 0 pwl(0 0 20u {vdd})
 rsup sup vdd 10
 
 * cells under test, comparator gate on vref
-xbias vdd 0 vbp ready eritrip_bias
-xref vdd 0 vbp vref eritrip_reference
+xcore vdd vdd 0 vbp ready vref vdd 0 eritrip_biasref
 cin vref 0 0.2p
 
 * one unit copy into a diode through an ammeter

@@ -1,15 +1,13 @@
 * reference against supply
 .include header.spice
-.include ../../xschem/eritrip_bias.spice
-.include ../../xschem/eritrip_reference.spice
+.include ../../xschem/eritrip_biasref.spice
 
 * ramp to 1.98 V, then hold each level for 150 us
 vsup sup 0 pwl(0 0 20u 1.98 400u 1.98 401u 1.8 550u 1.8 551u 1.62 700u 1.62 701u 1.45 850u 1.45 851u 1.2 1000u 1.2 1001u 1.0 1150u 1.0)
 rsup sup vdd 10
 
 * cells under test, comparator gate on vref
-xbias vdd 0 vbp ready eritrip_bias
-xref vdd 0 vbp vref eritrip_reference
+xcore vdd vdd 0 vbp ready vref vdd 0 eritrip_biasref
 cin vref 0 0.2p
 
 * one unit copy into a diode through an ammeter
@@ -18,7 +16,7 @@ vcopy dc dn 0
 xdiode dn dn 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control
-save v(vdd) v(vref) v(vbp) v(ready) i(vcopy) v(xbias.md) v(xbias.kd) v(xbias.nsrc) v(xref.c2)
+save v(vdd) v(vref) v(vbp) v(ready) i(vcopy) v(xcore.md) v(xcore.kd) v(xcore.nsrc) v(xcore.c2)
 tran 1u 1150u 0 2u
 
 * sample the end of each level
@@ -27,10 +25,10 @@ foreach t 399u 549u 699u 849u 999u 1149u
   meas tran vsupply find v(vdd) at=$t
   meas tran vout find v(vref) at=$t
   meas tran iunit find i(vcopy) at=$t
-  meas tran vmd find v(xbias.md) at=$t
-  meas tran vkd find v(xbias.kd) at=$t
-  meas tran vnsrc find v(xbias.nsrc) at=$t
-  meas tran vc2 find v(xref.c2) at=$t
+  meas tran vmd find v(xcore.md) at=$t
+  meas tran vkd find v(xcore.kd) at=$t
+  meas tran vnsrc find v(xcore.nsrc) at=$t
+  meas tran vc2 find v(xcore.c2) at=$t
   meas tran vready find v(ready) at=$t
   let vsd_mirror = vsupply - vmd
   let vds_k = vkd - vnsrc

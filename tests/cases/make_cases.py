@@ -38,7 +38,8 @@ def logic(high, condition):
     return np.where(condition, high, 0.0)
 
 
-def threshold_case(name, fall_level, rise_level, fall_window=None, rise_window=None, slow_rate=200.0, chatter=False, held_glitch=False):
+def threshold_case(name, fall_level, rise_level, fall_window=None, rise_window=None, slow_rate=200.0, chatter=False,
+                   held_glitch=False, rise_delay=0.0):
     fast = 2e3
     fall_window = fall_level if fall_window is None else fall_window
     rise_window = rise_level if rise_window is None else rise_window
@@ -63,6 +64,9 @@ def threshold_case(name, fall_level, rise_level, fall_window=None, rise_window=N
         high[index] = not fell or rose
     if held_glitch:
         high[(time > 100e-6) & (time < 110e-6)] = False
+    if rise_delay:
+        first_rise = int(np.argmax(np.diff(high.astype(int)) > 0)) + 1
+        high[first_rise:np.searchsorted(time, time[first_rise] + rise_delay)] = False
     if chatter:
         first_rise = int(np.argmax(np.diff(high.astype(int)) > 0)) + 1
         high[first_rise + 10:first_rise + 30] = False
@@ -146,6 +150,7 @@ def main():
     threshold_case("threshold_chatter.dat", 1.500, 1.540, chatter=True)
     threshold_case("threshold_held_glitch.dat", 1.500, 1.540, held_glitch=True)
     threshold_case("threshold_fast.dat", 1.470, 1.540, fall_window=1.500)
+    threshold_case("threshold_late_window.dat", 1.500, 1.505, rise_window=1.540, rise_delay=15e-6)
     quiescent_case("quiescent_known.dat", 0.42e-6)
     quiescent_case("quiescent_held.dat", 0.42e-6, released=False)
     quiescent_case("quiescent_false_tap.dat", 0.42e-6, false_node="vtap")
