@@ -73,7 +73,7 @@ crossings: netlist layout
 
 # start-up and the whole function with 30 seeded mismatch samples
 mismatch: netlist layout
-	signoff sim signoff/eritrip.toml startup function --corner ss_cold,ff_hot --samples 30 --seed 7 --out build/mismatch
+	signoff sim signoff/eritrip.toml startup function --corner ss_cold,ff_hot --samples 30 --seed 7 -j 4 --out build/mismatch
 
 # reference and comparator offset, 30 seeds each, at tt
 block-mismatch: netlist

@@ -92,7 +92,7 @@ The ripple testbench took 95 s at tt with reltol = 1e-4, which rejected 7017 of 
 Divider false states under mismatch
 -----------------------------------
 
-Two seeded samples of the first release ended with hyst_top and trim2_top held between -0.4 and -1 V (threshold at tt, seed 8, sample 80004, and start-up at ss_cold, seed 7, sample 70016). Both reproduce only in the HSPICE-compatible mode of the sign-off runs, and in the default mode of ngspice they ran clean. In the start-up sample the release of reset turned the hysteresis switch off, and in the next time step the node between the first two hysteresis units went to -16.8 V and then to -44 V, with 1.9 mA circulating through the switch and the 10.4 um units. No such state solves the circuit: the node sits 44 V below a grounded junction. The gate edge's kick on hyst_top started a Newton step onto the far branch of the body resistor's voltage coefficient, which the short units reach at the lowest voltage. The divider is now built of res_xhigh_po_1p41 units (W = 1.41 um, L = 121.70 um and 11.07 um), and both samples, rerun with only the divider changed, held every divider node within 11 mV of the rails. The seeded runs of the whole monitor that cover this (threshold at tt with seeds 2, 3, 7 and 8, start-up at ss_cold with seed 7) are in the README.
+Two seeded samples of the first release ended with hyst_top and trim2_top held between -0.4 and -1 V (threshold at tt, seed 8, sample 80004, and start-up at ss_cold, seed 7, sample 70016). Both reproduce only in the HSPICE-compatible mode of the sign-off runs, and in the default mode of ngspice they ran clean. In the start-up sample the release of reset turned the hysteresis switch off, and in the next time step the node between the first two hysteresis units went to -16.8 V and then to -44 V, with 1.9 mA circulating through the switch and the 10.4 um units. No such state solves the circuit: the node sits 44 V below a grounded junction. The gate edge's kick on hyst_top started a Newton step onto the far branch of the body resistor's voltage coefficient, which the short units reach at the lowest voltage. The divider was then built of res_xhigh_po_1p41 units (W = 1.41 um, L = 121.70 um and 11.07 um), and both samples, rerun with only the divider changed, held every divider node within 11 mV of the rails. That change only moved the samples off the branch: with the grown design, the threshold run at tt, seed 7, sample 70001 put trim2_top at -1.11 V, again in the time step in which reset was released. The trigger is the nanosecond edge of rst on the hysteresis switch's gate. A 2 MOhm res_xhigh_po unit and a 50 fF MIM capacitor (RGATE, CGATE) now slow that gate to about 0.1 us, which costs nothing, because the ratio only has to follow reset within the release delay. The same sample then ran clean. The seeded runs of the whole monitor that cover this (threshold at tt with seeds 2, 3, 7 and 8, start-up and function at ss_cold and ff_hot with seed 7) are in the README.
 
 Tap slowed by the wider divider
 -------------------------------

@@ -38,7 +38,7 @@ LINE = re.compile(r"^(\w+) (\S+)((?: \S+=\S+)*): (.*)$")
 
 def run(bench, corner, at, out):
     """Run one bench at one corner and return its printed figures, one dict per run."""
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "2",
                "--out", str(out)]
     for name, values in at.items():
         command += ["--at", f"{name}={values}"]
@@ -49,12 +49,13 @@ def run(bench, corner, at, out):
         match = LINE.match(line)
         if not match or match.group(1) != bench or match.group(2) != corner:
             continue
-        figures = {}
-        for item in match.group(4).split(", "):
-            name, _, value = item.partition("=")
-            figures[name] = value
+        text = match.group(4)
+        if "=" not in text.split(",")[0] or "rror" in text:
+            figures = {"failed": text}
+        else:
+            figures = dict(item.partition("=")[::2] for item in text.split(", "))
         runs.append((match.group(3).strip(), figures))
-    if result.returncode != 0 or not runs:
+    if not runs:
         tail = (result.stdout + result.stderr).strip().splitlines()[-5:]
         runs.append(("", {"failed": " / ".join(tail) or f"exit {result.returncode}"}))
     return runs

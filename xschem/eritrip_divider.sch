@@ -438,7 +438,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 3220 570 0 0 {name=l149 lab=hyst_top}
-C {devices/lab_pin.sym} 3180 600 0 0 {name=l150 lab=hyst}
+C {devices/lab_pin.sym} 3180 600 0 0 {name=l150 lab=hyst_gate}
 C {devices/lab_pin.sym} 3220 630 0 0 {name=l151 lab=vss}
 C {devices/lab_pin.sym} 3220 600 0 0 {name=l152 lab=vss}
 T {tap filter} 3760 -120 0 0 0.2 0.2 {}
@@ -700,3 +700,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 500 0 0 {name=CKICK2 model=cap_mim_m3_1 W
 C {devices/lab_pin.sym} 3800 470 0 0 {name=l_ckick2_top lab=trim2_top}
 C {devices/lab_pin.sym} 3800 530 0 0 {name=l_ckick2_bottom lab=vss}
 T {same at the top of the trim segments} 3840 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 3800 700 0 0 {name=RGATE
+L=690
+model=res_xhigh_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3800 670 0 0 {name=l_rgate_top lab=hyst}
+C {devices/lab_pin.sym} 3800 730 0 0 {name=l_rgate_bottom lab=hyst_gate}
+C {devices/lab_pin.sym} 3780 700 0 0 {name=l_rgate_body lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 850 0 0 {name=CGATE model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3800 820 0 0 {name=l_cgate_top lab=hyst_gate}
+C {devices/lab_pin.sym} 3800 880 0 0 {name=l_cgate_bottom lab=vss}
+T {2 MOhm and 50 fF slow the hysteresis switch's gate to about 0.1 us. A nanosecond edge of rst at the release of reset sent the string into the resistor model's false solutions in seeded runs} 3840 690 0 0 0.2 0.2 {}
