@@ -275,24 +275,30 @@ set p_left_tap [expr {$px0 - $pdiff_half - 1.5}]
 set p_right_tap [expr {$px0 + ($pslots - 1) * $unit_pitch_x + $pdiff_half + 1.5}]
 set lead_start [expr {$p_left_tap - 0.5}]
 
+# Spread a row's nets over the height of its units, or put the rail of a
+# dummy row on its centre line, and lead each track to the channel.
+proc row_tracks {real nets rail y ybot} {
+    global unit_w lead_start
+    set track_y [dict create]
+    if {$real} {
+        set n [llength $nets]
+        for {set k 0} {$k < $n} {incr k} {
+            dict set track_y [lindex $nets $k] [expr {$ybot + $unit_w * ($k + 0.5) / $n}]
+        }
+    } else {
+        dict set track_y $rail $y
+    }
+    dict for {net track} $track_y {lead $net $track $lead_start}
+    return $track_y
+}
+
 for {set q 0} {$q < $prows} {incr q} {
     set y [expr {$py0 + $q * $unit_pitch_y}]
     set ybot [expr {$y - $unit_w / 2.0}]
     set real [expr {$q > 0 && $q < $prows - 1}]
 
     # assign the row tracks
-    set track_y [dict create]
-    if {$real} {
-        set n [llength $ptrack_nets]
-        for {set k 0} {$k < $n} {incr k} {
-            set net [lindex $ptrack_nets $k]
-            dict set track_y $net [expr {$ybot + $unit_w * ($k + 0.5) / $n}]
-            lead $net [dict get $track_y $net] $lead_start
-        }
-    } else {
-        dict set track_y vddb $y
-        lead vddb $y $lead_start
-    }
+    set track_y [row_tracks $real $ptrack_nets vddb $y $ybot]
 
     # give every slot its tile letter and its place in the tile
     set kinds {}
@@ -485,18 +491,9 @@ for {set q 0} {$q < $nrows} {incr q} {
     set y [expr {$ny0 + $q * $unit_pitch_y}]
     set ybot [expr {$y - $unit_w / 2.0}]
     set real [expr {$q > 0 && $q < $nrows - 1}]
-    set track_y [dict create]
+    set track_y [row_tracks $real $ntrack_nets vss $y $ybot]
     if {$real} {
-        set n [llength $ntrack_nets]
-        for {set k 0} {$k < $n} {incr k} {
-            set net [lindex $ntrack_nets $k]
-            dict set track_y $net [expr {$ybot + $unit_w * ($k + 0.5) / $n}]
-            lead $net [dict get $track_y $net] $lead_start
-        }
         set pattern [lindex $nrows_pattern [expr {$q - 1}]]
-    } else {
-        dict set track_y vss $y
-        lead vss $y $lead_start
     }
     set units {}
     set kinds {}
