@@ -208,160 +208,160 @@ C {devices/lab_pin.sym} 600 770 0 0 {name=l77 lab=lower8}
 C {devices/lab_pin.sym} 600 830 0 0 {name=l78 lab=trim2_top}
 C {devices/lab_pin.sym} 580 800 0 0 {name=l79 lab=vss}
 T {trim2 segment, 8 units of 16.4k} 1160 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1200 0 0 0 {name=RTRIM2_1
-L=11.07
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1200 0 0 0 {name=RTRIM2_1
+L=46.43
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l80 lab=trim2_top}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l81 lab=trim2_1}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l82 lab=vss}
-T {W=1.41 L=11.07, 1/11 of the main unit} 1240 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1200 100 0 0 {name=RTRIM2_2
-L=11.07
-model=res_xhigh_po_1p41
+T {W=5.73 L=46.43, 1/11 of the main unit. Units this short at 1.41 um reached the resistor model's false solutions in the shorted segments, at the release of reset and in the operating point at ff_hot with every switch on, and the wide units need four times the voltage} 1240 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1200 100 0 0 {name=RTRIM2_2
+L=46.43
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1200 70 0 0 {name=l83 lab=trim2_1}
 C {devices/lab_pin.sym} 1200 130 0 0 {name=l84 lab=trim2_2}
 C {devices/lab_pin.sym} 1180 100 0 0 {name=l85 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1200 200 0 0 {name=RTRIM2_3
-L=11.07
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1200 200 0 0 {name=RTRIM2_3
+L=46.43
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1200 170 0 0 {name=l86 lab=trim2_2}
 C {devices/lab_pin.sym} 1200 230 0 0 {name=l87 lab=trim2_3}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l88 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1200 300 0 0 {name=RTRIM2_4
-L=11.07
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1200 300 0 0 {name=RTRIM2_4
+L=46.43
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1200 270 0 0 {name=l89 lab=trim2_3}
 C {devices/lab_pin.sym} 1200 330 0 0 {name=l90 lab=trim2_4}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l91 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1200 400 0 0 {name=RTRIM2_5
-L=11.07
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1200 400 0 0 {name=RTRIM2_5
+L=46.43
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1200 370 0 0 {name=l92 lab=trim2_4}
 C {devices/lab_pin.sym} 1200 430 0 0 {name=l93 lab=trim2_5}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l94 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1200 500 0 0 {name=RTRIM2_6
-L=11.07
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1200 500 0 0 {name=RTRIM2_6
+L=46.43
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1200 470 0 0 {name=l95 lab=trim2_5}
 C {devices/lab_pin.sym} 1200 530 0 0 {name=l96 lab=trim2_6}
 C {devices/lab_pin.sym} 1180 500 0 0 {name=l97 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1200 600 0 0 {name=RTRIM2_7
-L=11.07
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1200 600 0 0 {name=RTRIM2_7
+L=46.43
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1200 570 0 0 {name=l98 lab=trim2_6}
 C {devices/lab_pin.sym} 1200 630 0 0 {name=l99 lab=trim2_7}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l100 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1200 700 0 0 {name=RTRIM2_8
-L=11.07
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1200 700 0 0 {name=RTRIM2_8
+L=46.43
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1200 670 0 0 {name=l101 lab=trim2_7}
 C {devices/lab_pin.sym} 1200 730 0 0 {name=l102 lab=trim1_top}
 C {devices/lab_pin.sym} 1180 700 0 0 {name=l103 lab=vss}
 T {trim1 segment, 4 units of 16.4k} 1660 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1700 0 0 0 {name=RTRIM1_1
-L=11.07
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1700 0 0 0 {name=RTRIM1_1
+L=46.43
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1700 -30 0 0 {name=l104 lab=trim1_top}
 C {devices/lab_pin.sym} 1700 30 0 0 {name=l105 lab=trim1_1}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l106 lab=vss}
-T {W=1.41 L=11.07, 1/11 of the main unit} 1740 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1700 100 0 0 {name=RTRIM1_2
-L=11.07
-model=res_xhigh_po_1p41
+T {W=5.73 L=46.43, 1/11 of the main unit} 1740 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1700 100 0 0 {name=RTRIM1_2
+L=46.43
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1700 70 0 0 {name=l107 lab=trim1_1}
 C {devices/lab_pin.sym} 1700 130 0 0 {name=l108 lab=trim1_2}
 C {devices/lab_pin.sym} 1680 100 0 0 {name=l109 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1700 200 0 0 {name=RTRIM1_3
-L=11.07
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1700 200 0 0 {name=RTRIM1_3
+L=46.43
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1700 170 0 0 {name=l110 lab=trim1_2}
 C {devices/lab_pin.sym} 1700 230 0 0 {name=l111 lab=trim1_3}
 C {devices/lab_pin.sym} 1680 200 0 0 {name=l112 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1700 300 0 0 {name=RTRIM1_4
-L=11.07
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1700 300 0 0 {name=RTRIM1_4
+L=46.43
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1700 270 0 0 {name=l113 lab=trim1_3}
 C {devices/lab_pin.sym} 1700 330 0 0 {name=l114 lab=trim0_top}
 C {devices/lab_pin.sym} 1680 300 0 0 {name=l115 lab=vss}
 T {trim0 segment, 2 units of 16.4k} 2160 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2200 0 0 0 {name=RTRIM0_1
-L=11.07
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 2200 0 0 0 {name=RTRIM0_1
+L=46.43
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2200 -30 0 0 {name=l116 lab=trim0_top}
 C {devices/lab_pin.sym} 2200 30 0 0 {name=l117 lab=trim0_1}
 C {devices/lab_pin.sym} 2180 0 0 0 {name=l118 lab=vss}
-T {W=1.41 L=11.07, 1/11 of the main unit} 2240 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2200 100 0 0 {name=RTRIM0_2
-L=11.07
-model=res_xhigh_po_1p41
+T {W=5.73 L=46.43, 1/11 of the main unit} 2240 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 2200 100 0 0 {name=RTRIM0_2
+L=46.43
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2200 70 0 0 {name=l119 lab=trim0_1}
 C {devices/lab_pin.sym} 2200 130 0 0 {name=l120 lab=hyst_top}
 C {devices/lab_pin.sym} 2180 100 0 0 {name=l121 lab=vss}
 T {hyst segment, 5 units of 16.4k} 2660 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2700 0 0 0 {name=RHYST_1
-L=11.07
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 2700 0 0 0 {name=RHYST_1
+L=46.43
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2700 -30 0 0 {name=l122 lab=hyst_top}
 C {devices/lab_pin.sym} 2700 30 0 0 {name=l123 lab=hyst_1}
 C {devices/lab_pin.sym} 2680 0 0 0 {name=l124 lab=vss}
-T {W=1.41 L=11.07, 1/11 of the main unit} 2740 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2700 100 0 0 {name=RHYST_2
-L=11.07
-model=res_xhigh_po_1p41
+T {W=5.73 L=46.43, 1/11 of the main unit} 2740 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 2700 100 0 0 {name=RHYST_2
+L=46.43
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2700 70 0 0 {name=l125 lab=hyst_1}
 C {devices/lab_pin.sym} 2700 130 0 0 {name=l126 lab=hyst_2}
 C {devices/lab_pin.sym} 2680 100 0 0 {name=l127 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2700 200 0 0 {name=RHYST_3
-L=11.07
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 2700 200 0 0 {name=RHYST_3
+L=46.43
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2700 170 0 0 {name=l128 lab=hyst_2}
 C {devices/lab_pin.sym} 2700 230 0 0 {name=l129 lab=hyst_3}
 C {devices/lab_pin.sym} 2680 200 0 0 {name=l130 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2700 300 0 0 {name=RHYST_4
-L=11.07
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 2700 300 0 0 {name=RHYST_4
+L=46.43
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2700 270 0 0 {name=l131 lab=hyst_3}
 C {devices/lab_pin.sym} 2700 330 0 0 {name=l132 lab=hyst_4}
 C {devices/lab_pin.sym} 2680 300 0 0 {name=l133 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2700 400 0 0 {name=RHYST_5
-L=11.07
-model=res_xhigh_po_1p41
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 2700 400 0 0 {name=RHYST_5
+L=46.43
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2700 370 0 0 {name=l134 lab=hyst_4}
@@ -442,10 +442,10 @@ C {devices/lab_pin.sym} 3180 600 0 0 {name=l150 lab=hyst_gate}
 C {devices/lab_pin.sym} 3220 630 0 0 {name=l151 lab=vss}
 C {devices/lab_pin.sym} 3220 600 0 0 {name=l152 lab=vss}
 T {tap filter} 3760 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 0 0 0 {name=CTAP model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 0 0 0 {name=CTAP model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3800 -30 0 0 {name=l153 lab=vtap}
 C {devices/lab_pin.sym} 3800 30 0 0 {name=l154 lab=vss}
-T {W=L=10, 0.2 pF, tap tau near 1 us with the comparator gate} 3840 -10 0 0 0.2 0.2 {}
+T {W=L=4, 32 fF. The string's own capacitance to substrate does most of the filtering, and 0.2 pF here made the assert time 10.6 us at ss_cold with trim code 3'b000} 3840 -10 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4400 0 0 0 {name=CW1
 m=1
 value=2f}
