@@ -92,12 +92,12 @@ The ripple testbench took 95 s at tt with reltol = 1e-4, which rejected 7017 of 
 Divider false states under mismatch
 -----------------------------------
 
-Two seeded samples of the first release ended with hyst_top and trim2_top held between -0.4 and -1 V (threshold at tt, seed 8, sample 80004, and start-up at ss_cold, seed 7, sample 70016). Both reproduce only in the HSPICE-compatible mode of the sign-off runs, and in the default mode of ngspice they ran clean. In the start-up sample the release of reset turned the hysteresis switch off, and in the next time step the node between the first two hysteresis units went to -16.8 V and then to -44 V, with 1.9 mA circulating through the switch and the 10.4 um units. No such state solves the circuit: the node sits 44 V below a grounded junction. The gate edge's kick on hyst_top started a Newton step onto the far branch of the body resistor's voltage coefficient, which the short units reach at the lowest voltage. The divider was then built of res_xhigh_po_1p41 units (W = 1.41 um, L = 121.70 um and 11.07 um), and both samples, rerun with only the divider changed, held every divider node within 11 mV of the rails. That change only moved the samples off the branch: with the grown design, the threshold run at tt, seed 7, sample 70001 put trim2_top at -1.11 V, again in the time step in which reset was released. The trigger is the nanosecond edge of rst on the hysteresis switch's gate. A 2 MOhm res_xhigh_po unit and a 50 fF MIM capacitor (RGATE, CGATE) now slow that gate to about 0.1 us, which costs nothing, because the ratio only has to follow reset within the release delay. The same sample then ran clean. The seeded runs of the whole monitor that cover this (threshold at tt with seeds 2, 3, 7 and 8, start-up and function at ss_cold and ff_hot with seed 7) are in the README.
+Two seeded samples of the first release ended with hyst_top and trim2_top held between -0.4 and -1 V (threshold at tt, seed 8, sample 80004, and start-up at ss_cold, seed 7, sample 70016). Both reproduce only in the HSPICE-compatible mode of the sign-off runs, and in the default mode of ngspice they ran clean. In the start-up sample the release of reset turned the hysteresis switch off, and in the next time step the node between the first two hysteresis units went to -16.8 V and then to -44 V, with 1.9 mA circulating through the switch and the 10.4 um units. No such state solves the circuit: the node sits 44 V below a grounded junction. The gate edge's kick on hyst_top started a Newton step onto the far branch of the body resistor's voltage coefficient, which the short units reach at the lowest voltage. The divider was then built of res_xhigh_po_1p41 units (W = 1.41 um, L = 121.70 um and 11.07 um), and both samples, rerun with only the divider changed, held every divider node within 11 mV of the rails. That change only moved the samples off the branch: with the grown design, the threshold run at tt, seed 7, sample 70001 put trim2_top at -1.11 V, again in the time step in which reset was released. The trigger is the nanosecond edge of rst on the hysteresis switch's gate. A 2 MOhm res_xhigh_po unit and a 50 fF MIM capacitor (RGATE, CGATE) now slow that gate to about 0.1 us, which costs nothing, because the ratio only has to follow reset within the release delay. The same sample then ran clean, and so did the 120 threshold samples of seeds 2, 3, 7 and 8. The next CI run, though, ended one of its 30 threshold samples (sample 27 of the configuration's seed) with hyst_top at -0.79 V, again as reset was released, and the crossings run found the operating point of the dip testbench at ff_hot with trim code 3'b111 (every switch on) at trim2_top = -0.74 V. Both false states lie in the short units of the segments that the switches short. Those units are now res_xhigh_po_5p73 (L = 46.43 um, the same resistance), whose voltage coefficient needs about 3.5 times the voltage to reach the far branch, and both cases then ran clean. The slowed gate stays. The false states are numerical, and these changes make them less likely rather than impossible, so every post script still fails a run whose divider nodes leave the rails.
 
 Tap slowed by the wider divider
 -------------------------------
 
-At the same 9 MOhm, the 1.41 um units have 4.4 times the body area of the 0.69 um units, and their capacitance to substrate slowed the tap. The dip testbench at ss_cold with trim code 3'b000 (the lowest threshold, so the least overdrive) took 12.6 us to assert reset, against at most 10 us, and 7.5 us at the nominal code. Halving the string to 4.5 MOhm (400 nA) brings the tap's time constant back to that of the first release, and the same run asserted in 6.3 us. The ratio mismatch of the string, from the kit's mismatch coefficient, is then about 1.3 mV at vdd, inside its 1.5 mV budget.
+At the same 9 MOhm, the 1.41 um units have 4.4 times the body area of the 0.69 um units, and their capacitance to substrate slowed the tap. The dip testbench at ss_cold with trim code 3'b000 (the lowest threshold, so the least overdrive) took 12.6 us to assert reset, against at most 10 us, and 7.5 us at the nominal code. Halving the string to 4.5 MOhm (400 nA) brings the tap's time constant back to that of the first release, and the same run asserted in 6.3 us. The ratio mismatch of the string, from the kit's mismatch coefficient, is then about 1.3 mV at vdd, inside its 1.5 mV budget. The wide segment units of the next note added capacitance at the bottom of the string, and the extracted run at ss_cold with code 3'b000 took 10.6 us again. The string's own capacitance to substrate now does most of the filtering, so the tap capacitor is cut from 0.2 pF to 32 fF (4 um by 4 um), which gives 9.0 us there and 5.0 us at the nominal code, and the ripple testbench still reads rst_min of 1.6506 V or more.
 
 Bias loop settling after the start-up
 -------------------------------------
@@ -118,3 +118,8 @@ Comparator offset over its budget
 ---------------------------------
 
 Growing M3 and M4 to W = 2.85 um, L = 19 um brought the offset sigma from 2.3 to 1.53 mV over 30 seeds at tt, against the budget of 1.0 mV. One-sigma threshold shifts, device by device, give 0.96 mV from the input pair, 0.77 mV from the mirror, 0.50 mV from the clamp's M8 and M16 and 0.29 mV from M20 and M21. Reaching 1.0 mV would take about 2.5 times the pair's area, which the tap's filter and the assert time would have to carry. The porting testbench also shows that the clamp devices still conduct at the trip point, so the first stage's gain is about 6 rather than 150, and the threshold difference between M4 at L = 19 um and M6 at L = 8 um appears as 2.2 mV of systematic offset at the input (5.4 mV at vdd, inside the 8 mV budget).
+
+Lag check balanced at fs
+------------------------
+
+The first crossings run put the bias cell at 560 nA instead of 100 nA at fs (fast NMOS, slow PMOS, 1.8 V, 27 C). The lag check compares a PMOS copy of the core current (MPL) with an NMOS copy twice as large (MNL), and at fs the two currents met, so its output sat at 0.7 V and the following inverter drew 0.5 uA. The same run also stopped the dip testbench with a numeric overflow. MNL now has twice the width, four times MPL's current when settled, and both fs runs passed (bias current 102 nA). The stronger copy releases the start-up earlier, though. On the 20 us ramp at ss_cold the bias current 50 us after the ramp now reads 0.918 of its settled value (0.995 before), and 30 seeded samples at ss_cold (make mismatch, seed 7) read 0.897 to 0.942, one of them under the limit of 0.9. That sample is on the pending list. A copy between the two widths, or a start-up that hands over later at slow corners, is the next step.
