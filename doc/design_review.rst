@@ -19,27 +19,27 @@ First review
      - fatal
      - A diode-connected pfet_01v8 needs VSG = 0.94 V at 20 nA, so the bias and vref fall out of regulation below about 1.35 V, vref drops under vtap and reset releases during a brown-out held at 1.25 V.
      - Every PMOS on a bias line, in the reference and in the comparator is pfet_01v8_lvt. ready holds the delay and rst_n until the bias is established.
-     - por_hold on the 1 ms ramp and function (slow fall to 1.0 V held for 300 us, with vref_margin) at every corner. Met at tt, ss_cold and ff_hot: rst_n peak 0.4 uV or less, 0 function errors, vref_margin at least 31.7 mV. The crossings (make crossings, doc/crossings.rst) cover the threshold, dip and start-up testbenches. The quasi-static sweep from 1.0 to 1.62 V and back has not been run as such; the function testbench's slow fall and rise stand in for it.
+     - por_hold on the 1 ms ramp and function (slow fall to 1.0 V held for 300 us, with vref_margin) at every corner. Met at tt, ss_cold and ff_hot: rst_n peak 0.4 uV or less, 0 function errors, vref_margin at least 31.6 mV. The crossings (make crossings, doc/crossings.rst) cover the threshold, dip and start-up testbenches. The quasi-static sweep from 1.0 to 1.62 V and back has not been run as such; the function testbench's slow fall and rise stand in for it.
    * - R2
      - fatal
      - The input pair's gate-to-well capacitance couples the supply step and the 10 MHz ripple into vtap and vref when the well sits at vdd.
      - The pair's n-well is on its common source. The tap filter counts the input gates and the divider's substrate capacitance.
-     - assert_time and ripple_immunity at every corner. Met at tt, ss_cold and ff_hot: assert_time 5.4 us at worst, rst_min 1.6506 V at worst. The AC run from vdd to vtap and vref has not been run.
+     - assert_time and ripple_immunity at every corner. Met at tt, ss_cold and ff_hot: assert_time 5.03 us at worst, rst_min 1.6506 V at worst. The AC run from vdd to vtap and vref has not been run.
    * - R3
      - fatal
      - With I7 = 2 I5 the offset rule makes M6 four times M4, and the slow tail charges its gate from 1 mV to 0.4 V too slowly for the 10 us assert time.
      - Tail of 100 nA, I7 = I5/2 so that (W/L)6 = (W/L)4, and a clamp that holds the first-stage output about 100 mV below M6's turn-on.
-     - assert_time at every corner, and the dip testbench at trim codes 3'b000 and 3'b111 at tt, ss_cold and ff_hot (make crossings). Met at the three corners. The porting testbench shows that the clamp holds out1 only 59 mV below M6's turn-on at ss, 0 C, 1.45 V, so M6 still carries about 29 % of I7 while good is high (design notes).
+     - assert_time at every corner, and the dip testbench at trim codes 3'b000 and 3'b111 at tt, ss_cold and ff_hot (make crossings). Met at the three corners (5.03 us at worst). At the codes, 9.03 us at worst (ss_cold, 3'b000), and the run at tt with 3'b111 ended in a false operating point of the divider (on the pending list). The porting testbench shows that the clamp holds out1 only 59 mV below M6's turn-on at ss, 0 C, 1.45 V, so M6 still carries about 29 % of I7 while good is high (design notes).
    * - R4
      - serious
      - About 5 pF on vbp makes the bias loop settle with a 25 to 50 us time constant, too slow for a 20 us ramp. A bench with one mirror leg as load hides this.
      - A start-up branch injects at least 0.5 uA until a replica leg shows the core near its design current, then is fully off. The start-up bench loads the bias with the reference, comparator, delay and divider cells.
-     - bias_startup on 20 us and 1 ms ramps at every corner, and the planted layout fault on the start-up branch. Met: 0.997 to 1.035 on the 20 us ramp on the extracted core (T2 below). The fault msu_drain_on_vbn is caught by startup_off.
+     - bias_startup on 20 us and 1 ms ramps at every corner, and the planted layout fault on the start-up branch. Met on the extracted core: 0.918 to 1.011 on the 20 us ramp (T2 below). The fault msu_drain_on_vbn is caught by startup_off.
    * - R5
      - serious
      - The mismatch budget left out the resistors, which add 8.6 mV at 0.35 um width.
      - Rb, R1, R2 and the divider are res_xhigh_po_0p69 or wider.
-     - threshold_sigma with 30 seeded samples at tt, and block mismatch runs of the reference and the comparator (make block-mismatch). Met: 7.06 mV at the configuration's seed (T1 below).
+     - threshold_sigma with 30 seeded samples at tt, and block mismatch runs of the reference and the comparator (make block-mismatch). Met: 6.87 mV at the configuration's seed (T1 below).
    * - R6
      - serious
      - Nothing in the bias or the PTAT copies is cascoded, so vref rises with the supply, and a model that takes vref at the corner's vdd predicts the threshold too high.
@@ -49,7 +49,7 @@ First review
      - minor
      - The threshold bench's ramp error grows as the square root of the rate, and a uniform ramp slow enough for 1 mV costs 35 ms of transient a run.
      - Two-pass threshold deck: fast ramps at 2 V/ms locate each edge, then a 30 mV window is crossed at 0.05 V/ms, measured on good.
-     - The threshold testbench at the rate and at half the rate (make rate-check). Recorded in the README. The slow windows are now 55 mV wide, because the extracted comparator lags the fast pass by up to 45 mV (design notes).
+     - The threshold testbench at the rate and at half the rate (make rate-check). Its last run, on the first release's schematics, moved vth_fall by 0.4 to 0.9 mV and vth_rise by 1.0 to 1.1 mV at ss_cold. It has not been rerun on the extracted core. The slow windows are now 55 mV wide, because the extracted comparator lags the fast pass by up to 45 mV (design notes).
    * - R8
      - minor
      - The CPU budget did not add up.
@@ -77,7 +77,7 @@ Second review
      - fatal
      - A 20 us power-up that stops at 1.40 V, below the threshold, can release reset before vref has settled, because the release delay was only sure to be 25 us.
      - The release delay is at least 100 us at every corner (152 us at ff_hot in the delay cell's own bench), longer than the bias and vref settling after ready rises.
-     - por_stall_hold (ramp to 1.40 V, held 1.2 ms) at every corner. Met at tt, ss_cold and ff_hot (0.33 uV at worst). The release delay is 131 us at ff_hot in the function testbench.
+     - por_stall_hold (ramp to 1.40 V, held 1.2 ms) at every corner. Met at tt, ss_cold and ff_hot (0.33 uV at worst). The release delay after the dip is 137 us at ff_hot in the function testbench.
    * - S2
      - serious
      - The PTAT mirror masters sit in eritrip_bias and the copies I1 and I2 in eritrip_reference. Drawn as two cells, they cannot be common-centroid, and Rb cannot be interleaved with R1 and R2, so a gradient across the die moves the trip point by about 21 mV.
@@ -115,17 +115,17 @@ Review of the first release
      - binding
      - threshold_sigma read 10.22 mV at the configuration's seed and 8.0 to 10.9 mV over four seeds, so the design sat on its limit. The comparator's offset came mostly from its NMOS mirror at W = 1.2 um, L = 8 um, and vref gave 3.1 mV at the tap.
      - M3 M4 grown to W = 2.85 um, L = 19 um at the same W/L. The PTAT core, its mirror and the copies doubled in width with the core current doubled at the same density. The divider on 1.41 um units.
-     - Block mismatch runs (make block-mismatch, 30 seeds at tt): vref 2.79 mV at the tap against its budget of 2.6 mV, comparator offset 1.53 mV against 1.0 mV, both over their budgets. The divider's ratio mismatch is 1.3 mV at vdd by the kit's coefficient, against 1.5 mV (no block run). threshold_sigma: 7.06 mV at the configuration's seed (met), and 8.28, 8.25, SEED7 and SEED8 mV at seeds 2, 3, 7 and 8 (make threshold-seeds, outside CI).
+     - Block mismatch runs (make block-mismatch, 30 seeds at tt): vref 2.79 mV at the tap against its budget of 2.6 mV, comparator offset 1.53 mV against 1.0 mV, both over their budgets. The divider's ratio mismatch is 1.3 mV at vdd by the kit's coefficient, against 1.5 mV (no block run). threshold_sigma: 6.87 mV at the configuration's seed (met), and 7.48, 9.40, 8.08 and 9.18 mV at seeds 2, 3, 7 and 8 (make threshold-seeds, outside CI, on an earlier state whose divider segments were 1.41 um units).
    * - T2
      - serious
      - bias_startup read 1.095 at tt on the 20 us ramp, and 30 mismatch samples at ss_cold reached 1.1004, over the locked 1.1.
      - The core current doubled at the same density, so the loop keeps its speed with the grown devices, and the start-up's push on vbn is weaker (design notes).
-     - bias_startup on the extracted core: 0.997 to 1.035 on the 20 us ramp at tt, ss_cold and ff_hot. Under mismatch at ss_cold (make mismatch, 30 samples, seed 7): MISMATCH_SU.
+     - bias_startup on the extracted core: 0.977, 0.918 and 1.011 on the 20 us ramp at tt, ss_cold and ff_hot, so at most 1.07 holds. Under mismatch at ss_cold (make mismatch, 30 samples, seed 7): 0.897 to 0.942, so at most 1.07 holds, but one sample lies under the row's 0.9 since the lag check was strengthened for the fs crossing (design notes). Open, on the pending list.
    * - T3
      - serious
      - The release delay ended in a latching ramp detector, where the specification names a Schmitt output.
      - A Schmitt trigger with two thresholds and positive feedback, starved from vbp, replaces the detector.
-     - benches/blocks/delay_schmitt.sp (make block): thresholds 0.660 and 0.320 V at tt, 0.782 and 0.376 V at ss_cold, 0.495 and 0.246 V at ff_hot, with the cell's supply current at most 37, 30 and 73 nA averaged over 10 us of the slow ramps. function at every corner: 0 errors, release delay after the dip 131 to 441 us.
+     - benches/blocks/delay_schmitt.sp (make block): thresholds 0.660 and 0.320 V at tt, 0.782 and 0.376 V at ss_cold, 0.495 and 0.246 V at ff_hot, with the cell's supply current at most 37, 30 and 73 nA averaged over 10 us of the slow ramps. function at every corner: 0 errors, release delay after the dip 137 to 441 us.
    * - T4
      - minor
      - The threshold deck's 20 s target was a limit in seconds, which machines do not share.
@@ -135,7 +135,7 @@ Review of the first release
      - serious
      - Threshold at tt, seed 8, sample 80004, and start-up at ss_cold, seed 7, sample 70016, ended with hyst_top and trim2_top held at -0.4 to -1 V.
      - Both samples reproduced in the sign-off runs' compatibility mode. The release of reset kicked hyst_top, and Newton stepped onto a far branch of the short hysteresis units' voltage coefficient (design notes). The divider now uses 1.41 um units.
-     - Both samples rerun with only the divider changed: every divider node within 11 mV of the rails. With the present design, threshold at tt with 30 samples at seeds 2, 3, 7 and 8 and start-up at ss_cold with 30 samples at seed 7 (outside CI, README): SEEDS_CLEAN.
+     - Both samples rerun with only the divider changed: every divider node within 11 mV of the rails. The wider divider only moved the branch, and later runs met it again at the release of reset and in one operating point. The hysteresis switch's gate is now slowed to about 0.1 us and the segment units are 5.73 um wide, which cleared every case found until then (design notes). The last crossings run found one more, in the operating point of the dip testbench at tt with code 3'b111 (vtap at 5238 V), which is open and on the pending list. Threshold at tt with 30 samples at seeds 2, 3, 7 and 8 and start-up and function at ss_cold and ff_hot with 30 samples at seed 7 (outside CI, on the state before the 5.73 um units): no false state. The CI run's 30 threshold samples: no false state. The false states are numerical, so the rail checks of every post script stay.
    * - T6
      - minor
      - startup_off printed femtoamperes in nA at ss_cold, which signoff reads as a missing unit prefix.
@@ -173,4 +173,4 @@ Review of the plan for releases 0.2 and 0.3
      - serious
      - The kit's MIM generator stops at 2 um by 2 um, so a generated Miller capacitor would triple Cc.
      - Cc is drawn as a plain capm box of 1 um by 1 um with its via.
-     - LVS of the comparator matches (its own configuration). The rate check on the extracted core: make rate-check, README.
+     - LVS of the comparator matches (its own configuration, SIGNOFF PASS in the CI run). The rate check on the extracted core (make rate-check) has not been run; its last run was on the first release's schematics.

@@ -38,7 +38,7 @@ LINE = re.compile(r"^(\w+) (\S+)((?: \S+=\S+)*): (.*)$")
 
 def run(bench, corner, at, out):
     """Run one bench at one corner and return its printed figures, one dict per run."""
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "2",
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "3",
                "--out", str(out)]
     for name, values in at.items():
         command += ["--at", f"{name}={values}"]

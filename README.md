@@ -1,6 +1,6 @@
 # Eritrip
 
-Eritrip is a microwatt brown-out and power-on-reset monitor for the 1.8 V analog domain of an optical-link transceiver, on SKY130. It holds the laser driver and SerDes in reset (rst_n low) while the supply is below 1.50 V and for a release delay after it rises above, and it draws about 0.4 uA. A res_xhigh_po divider scales the supply by 0.4. A weak-inversion two-stage Miller comparator compares the tap with a 0.6 V reference made from one pnp_05v5 and two PTAT currents, without an amplifier. A self-biased beta multiplier feeds every block through one PMOS gate line. The comparator's decision starts a current-starved release delay, and reset asserts at once on a falling supply, bypassing the delay. While reset is asserted, the divider is held in its rising ratio, which gives the hysteresis.
+Eritrip is a microwatt brown-out and power-on-reset monitor for the 1.8 V analog domain of an optical-link transceiver, on SKY130. It holds the laser driver and SerDes in reset (rst_n low) while the supply is below 1.50 V and for a release delay after it rises above, and it draws about 0.76 uA. A res_xhigh_po divider scales the supply by 0.4. A weak-inversion two-stage Miller comparator compares the tap with a 0.6 V reference made from a pnp_05v5 pair and two PTAT currents, without an amplifier. A self-biased beta multiplier feeds every block through one PMOS gate line. The comparator's decision starts a current-starved release delay that ends in a starved Schmitt trigger, and reset asserts at once on a falling supply, bypassing the delay. While reset is asserted, the divider is held in its rising ratio, which gives the hysteresis.
 
 ```
  vdd ─┬───────────────┬──────────────────┬──────────────────────┐
@@ -8,51 +8,60 @@ Eritrip is a microwatt brown-out and power-on-reset monitor for the 1.8 V analog
  ┌────┴─────┐  vtap ┌─┴──────────┐ good ┌┴────────────────────┐ │
  │ divider  ├──────►│+ comparator├─────►│ delay               ├─┼──► rst_n
  │ trim[2:0]│       │            ├─bad─►│ starved charge,     │ │
- │ hyst  ◄──┼──┐    │            │      │ ramp trigger,       │ │
+ │ hyst  ◄──┼──┐    │            │      │ Schmitt trigger,    │ │
  └──────────┘  │ ┌─►│-           │      │ good AND ready AND  │ │
                │ │  └─────▲──────┘      │ delayed             │ │
                └─┼────────┼─────── rst ─┤                     │ │
             vref │        │ vbp         └───▲────────▲────────┘ │
-         ┌───────┴───┐  ┌─┴──────────────────┴──┐     │ ready    │
-         │ reference ◄──┤ bias: beta multiplier, ├─────┘          │
-         │ pnp, R1 R2│vbp│ start-up, ready      ├────────────────┘
-         └───────────┘  └────────────────────────┘
+         ┌───────┴────────┴───────────────────┴──┐     │ ready    │
+         │ bias core and reference (one cell):    ├─────┘          │
+         │ beta multiplier, start-up, ready,      │                │
+         │ pnp pair, R1 R2                        ├────────────────┘
+         └────────────────────────────────────────┘
 ```
+
+The comparator and the bias core with the reference are drawn in Magic and simulated from their extracted layouts. The divider and the delay stay schematics.
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet), from the whole sign-off run `signoff run signoff/eritrip.toml`, the last step of `make test`, in the CI run (`.ci/run` on a clean clone) of the commit that added this table. Threshold figures cover 0, 27 and 70 C at each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
+The extracted figures come from the sign-off run `signoff run signoff/eritrip.toml`, the last step of `make test`, in the CI run (`.ci/run` on a clean clone, 8 cores) of the commit that this table was written for. In that run the comparator and eritrip_biasref are simulated from their extracted layouts and the divider and the delay from their schematics. The schematic figures come from `signoff sim signoff/eritrip.toml BENCHES --schematic` on the same commit, with every cell from its schematic. Threshold figures cover 0, 27 and 70 C at each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| falling_threshold | 1.45 to 1.55 V | 1.5038 to 1.5084 V | 1.4936 to 1.4976 V | 1.5141 to 1.5226 V | met, and the 25 mV stretch row too |
-| threshold_sigma | at most 10 mV, 30 seeded samples, tt | 10.22 mV | | | missed, on the pending list after three recorded attempts |
-| hysteresis | 20 to 60 mV | 45.1 to 45.5 mV | 47.1 to 48.7 mV | 44.5 to 44.6 mV | met |
-| quiescent_current | at most 2.0 uA, tt | 0.428 uA | | | met, and the 1.0 uA stretch row too |
-| assert_time | at most 10 us | 3.88 us | 4.88 us | 3.07 us | met |
-| por_hold, 20 us and 1 ms ramps | at most 0.1 V | 0.36 uV | 0.38 uV | 0.40 uV | met |
-| ripple_immunity | at least 1.2 V | 1.6510 V | 1.6511 V | 1.6508 V | met |
-| function_typical, function | 0 errors | 0 | 0 | 0 | met |
-| bias_startup, 20 us ramp | 0.9 to 1.1 | 1.095 | 1.092 | 1.068 | met, with little margin |
-| bias_startup, 1 ms ramp | 0.9 to 1.1 | 1.001 | 1.002 | 1.001 | met |
-| startup_off, settled start-up current | at most 1 nA | 0.86 pA | 5.5 fA | 0.147 nA | met |
-| por_stall_hold (held at 1.40 V) | at most 0.1 V | 0.28 uV | 0.33 uV | 0.29 uV | met |
-| por_stall_between (held at 1.52 V), tt | at most 0.1 V | 0.30 uV | | | met |
-| dip_hold | at most 0.1 V | 0.85 nV | 0.89 nV | 1.04 nV | met |
-| model_agreement | at most 8 mV | | | | not built |
+| Row | Limit | Schematic tt | Schematic ss_cold | Schematic ff_hot | Extracted tt | Extracted ss_cold | Extracted ff_hot | Status |
+|---|---|---|---|---|---|---|---|---|
+| falling_threshold | 1.45 to 1.55 V | 1.4969 to 1.5003 V | 1.4863 to 1.4899 V | 1.5081 to 1.5120 V | 1.5004 to 1.5040 V | 1.4900 to 1.4939 V | 1.5110 to 1.5153 V | met, and the 25 mV stretch row too |
+| threshold_sigma | at most 10 mV, 30 seeded samples, tt | 8.81 mV | | | 6.87 mV | | | met |
+| hysteresis | 20 to 60 mV | 43.98 to 44.05 mV | 44.07 to 44.09 mV | 43.99 to 44.06 mV | 43.32 to 43.43 mV | 43.82 to 43.95 mV | 43.09 to 43.36 mV | met |
+| quiescent_current | at most 2.0 uA, tt | 0.761 uA | | | 0.760 uA | | | met, and the 1.0 uA stretch row too |
+| assert_time | at most 10 us | 3.22 us | 4.03 us | 2.61 us | 3.95 us | 5.03 us | 3.15 us | met |
+| por_hold, 20 us and 1 ms ramps | at most 0.1 V | 0.36 uV | 0.39 uV | 0.35 uV | 0.36 uV | 0.39 uV | 0.35 uV | met |
+| ripple_immunity | at least 1.2 V | 1.6507 V | 1.6510 V | 1.6506 V | 1.6507 V | 1.6510 V | 1.6506 V | met |
+| function_typical, function | 0 errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| bias_startup, 20 us ramp | 0.9 to 1.1 | 0.944 | 0.878 | 0.969 | 0.977 | 0.918 | 1.011 | met on the extracted core, which the sign-off run judges; missed on the schematic at ss_cold (pending list) |
+| bias_startup, 1 ms ramp | 0.9 to 1.1 | 1.001 | 1.001 | 1.000 | 1.002 | 1.002 | 1.001 | met |
+| startup_off | at most 1 nA | 0.27 pA | 3.1 fA | 0.045 nA | 0.27 pA | 2.9 fA | 0.045 nA | met |
+| por_stall_hold (held at 1.40 V) | at most 0.1 V | 0.28 uV | 0.33 uV | 0.25 uV | 0.28 uV | 0.33 uV | 0.25 uV | met |
+| por_stall_between (held at 1.52 V), tt | at most 0.1 V | 0.30 uV | | | 0.30 uV | | | met |
+| dip_hold | at most 0.1 V | 0.95 nV | 1.2 nV | 1.1 nV | 0.95 nV | 1.2 nV | 1.1 nV | met |
+| porting_cm_headroom, 1.45 V | at least 0.1 V | | 0.311 V | | | 0.312 V | | met |
+| porting_swing, 1.45 V | at least 0.05 V | | 0.137 V | | | 0.136 V | | met |
+| porting_slew_time, 1.45 V | at most 0.5 us | | 0.248 us | | | 0.390 us | | met |
+| porting_reset_hold, 1.0 V | at most 0.1 V | | 13 nV | | | 12 nV | | met |
+| model_agreement | at most 8 mV | | | | | | | not built (release 0.3) |
 
-The function testbench also prints the reset timing. At tt, reset is released 266 us after the start of the power-up ramp, asserts 3.9 us after the start of the 1.35 V dip, and is released 213 us after the supply returns. The release delay after the dip is 120 us at ff_hot and 338 us at ss_cold. The least vref - vtap while the supply is below threshold is 37 mV at tt, 32 mV at ss_cold and 43 mV at ff_hot.
+The startup_off, por_stall, dip_hold and porting rows are the project's own, from the design review and the porting note.
 
-The startup_off row (the start-up branch's current 1 ms after the ramp), the por_stall rows and dip_hold are the project's own rows, from the design review.
+The function testbench also prints the reset timing. On the extracted core at tt, reset is released 244 us after the start of the power-up ramp, asserts 4.2 us after the start of the 1.35 V dip, and is released 263 us after the supply returns. The release delay after the dip is 137 us at ff_hot and 441 us at ss_cold. The least vref - vtap while the supply is below threshold is 37 mV at tt, 32 mV at ss_cold and 41 mV at ff_hot.
+
+The drawn cells' own configurations end in SIGNOFF PASS in the same CI run: eritrip_comparator (5,987 um2, decision after a 20 mV step at most 5 us) and eritrip_biasref (59,989 um2, vref from 0.57 to 0.63 V), each with zero DRC errors in KLayout and Magic and an LVS match.
 
 ## Set-up
 
-You need ngspice, xschem, the sky130A PDK under `$PDK_ROOT` and the `signoff` command on the machine. On a fresh machine these two commands do all the set-up:
+You need ngspice, xschem, Magic, netgen, KLayout, the sky130A PDK under `$PDK_ROOT` and the `signoff` command on the machine. On a fresh machine these two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make main` | installs the Python packages, netlists the cells and runs the whole monitor at typical (the function testbench), printing its reset timing |
-| `make test` | installs the Python packages, netlists the cells, runs the measurement tests with pytest, then `signoff run signoff/eritrip.toml`, whole |
+| `make main` | installs the Python packages, netlists the cells, draws the core and runs the whole monitor at typical (the function testbench), printing its reset timing |
+| `make test` | installs the Python packages, netlists the cells, draws the core, runs the measurement tests with pytest, then `signoff run` whole on each configuration in `signoff/` |
 
 `signoff` is the project's sign-off tool, and the project needs it. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
 
@@ -65,55 +74,109 @@ You need ngspice, xschem, the sky130A PDK under `$PDK_ROOT` and the `signoff` co
 | trim0, trim1, trim2 | input, static | threshold trim, each step raises the threshold by about 16 mV, and the nominal code 3'b100 gives 1.50 V at typical |
 | rst_n | output | active-low reset, valid from vdd = 1.0 V |
 
+## Drawn core
+
+Two cells are drawn by short Magic Tcl scripts with the kit's device generators and hand-placed wires (`make layout`, into `build/layout/`):
+
+| Cell | Script | Size | Matching |
+|---|---|---|---|
+| eritrip_comparator | `layout/eritrip_comparator.tcl` | 113.7 um by 52.7 um | input pair M1 M2 as fingers D A A B B B B A A D in an n-well of its own, tied to the common source; mirror M3 M4 as D A B B A D; the Miller capacitor a plain 1 um by 1 um capm box, because the kit's MIM generator stops at 2 um |
+| eritrip_biasref | `layout/eritrip_biasref.tcl` | 239.4 um by 250.3 um | the vbp mirror one common-centroid array of units with the PTAT copies I1 and I2 inside it and dummies around it; the K pair common-centroid; Rb, R1 and R2 interleaved units of one resistor row with dummies at both ends; the two pnps side by side |
+
+The bias core and the reference are one cell, so that the PTAT mirror and its copies share one array. The cell keeps a supply port of its own for the beta multiplier (vddb) and two for the start-up branch (start_source, start_sink), which the top level joins to vdd and vss, so that the startup testbench reads those currents through ammeters. Benches probe nets and port currents only, because the extracted netlists are flat and renumbered.
+
+Each drawn cell has a configuration of kind analog (`signoff/eritrip_comparator.toml`, `signoff/eritrip_biasref.toml`) with the three corners and one row on that cell alone, which runs DRC (KLayout and Magic), LVS and extraction. In `signoff/eritrip.toml` both cells carry their layout, extracted with capacitance only, so that every locked row runs on the extracted core. Pictures of the two layouts are in `doc/eritrip_comparator.png` and `doc/eritrip_biasref.png`.
+
+## Mismatch
+
+The block mismatch runs (`make block-mismatch`, 30 seeds at tt) give each block's sigma at the comparator's input. The divider's figure is computed from the kit's mismatch coefficient for its units, not simulated.
+
+| Block | Sigma at the comparator input | At vdd | Budget at vdd |
+|---|---|---|---|
+| reference (vref) | 2.79 mV | 6.97 mV | 6.5 mV, missed |
+| comparator offset | 1.53 mV | 3.83 mV | 2.5 mV, missed |
+| divider ratio | | 1.3 mV (computed) | 1.5 mV |
+| root sum of squares | | 8.1 mV | about 7 mV |
+
+On the whole monitor, threshold_sigma reads 6.87 mV at the configuration's seed (the CI run of the results table), against at most 10 mV. Outside CI, `make threshold-seeds` ran seeds 2, 3, 7 and 8 with 30 samples each on an earlier state of the design, whose divider segments were still 1.41 um units: 7.48, 9.40, 8.08 and 9.18 mV, with all 120 samples free of false divider states. The block sigmas add to about 8 mV, and an estimate from 30 samples scatters by about 13 % (one sigma) around the true value.
+
+`make mismatch` runs the startup (20 us ramp) and function testbenches with 30 seeded samples (seed 7) at ss_cold and ff_hot. Its last run was made on the same earlier state (divider segments on 1.41 um units, tap capacitor 0.2 pF), on the extracted core:
+
+| Testbench | Figure | ss_cold | ff_hot |
+|---|---|---|---|
+| startup | ibias_ratio, 20 us ramp | 0.897 to 0.942, one sample under 0.9 (on the pending list) | 1.006 to 1.015 |
+| function | errors | 0 in every sample | 0 in every sample |
+| function | vref_margin | 23.3 mV at least | 33.5 mV at least |
+
+No sample ended in a false divider state.
+
+## Crossings
+
+`make crossings` runs the threshold, dip and startup testbenches at the crossings of the corners (slow and hot, fast and cold, fast and hot at 1.62 V, sf, fs, and the passives against the transistors), the threshold and dip testbenches at trim codes 3'b000 and 3'b111 at tt, ss_cold and ff_hot, and the threshold at all eight codes at tt. It writes `doc/crossings.rst`, failures included. In its last run, on the design of the results table, every run met its limits but one: the dip testbench at tt with trim code 3'b111 ended with vtap at 5238 V, a false operating point of the resistor model, which is on the pending list. The slowest assertion was 9.03 us, at ss_cold with code 3'b000. The eight codes step by 14.5 to 18.1 mV and span 114.0 mV (+/-57.0 mV) at tt, against steps of about 16 mV and a span of +/-56 mV.
+
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `xschem/` | the five leaf cells as xschem schematics; their first versions were typed out by short scripts that were not kept, and the .sch files are now the sources, edited directly |
+| `xschem/` | the four leaf cells as xschem schematics (eritrip_biasref, eritrip_comparator, eritrip_divider, eritrip_delay); their first versions, and the merge of the first release's bias and reference cells into eritrip_biasref, were typed out by short scripts that were not kept, and the .sch files are the sources, edited directly |
 | `spice/eritrip.spice` | the top level, hand-written SPICE |
+| `layout/` | the Magic Tcl scripts of the drawn cells, and `png.py`, which draws the pictures in `doc/` |
 | `benches/` | one ngspice deck for each testbench of the sign-off configuration |
+| `benches/cells/` | the testbenches of the drawn cells' own configurations |
 | `benches/blocks/` | block testbenches, run with `make block DECK=benches/blocks/NAME.sp CORNER=tt` |
 | `measure/` | the measurements, run as each testbench's post script on the waveforms its deck writes |
 | `tests/` | pytest tests of the measurements on synthetic waveforms in `tests/cases/`, made by `tests/cases/make_cases.py` |
 | `tests/faults/` | planted faults, each a patch applied to a copy of the project |
-| `signoff/` | the sign-off configuration, the project copy of the locked limits and the pending list |
-| `doc/` | design review table and design notes |
+| `signoff/` | the sign-off configurations, the project copy of the locked limits and the pending list |
+| `crossings/` | the configuration of the crossings, which adds corners to the sign-off configuration and stays outside `signoff/`, because CI runs every configuration there |
+| `scripts/` | the block testbench runner, the block mismatch runs and the crossings report |
+| `doc/` | design review table, design notes, porting note, crossings report and layout pictures |
 
 ## Testbenches
 
 | Testbench | Stimulus | Figures | Rows |
 |---|---|---|---|
-| threshold | power-up, then a fast pass at 2 V/ms locates each edge, and a second run crosses a 30 mV window around each edge at 0.05 V/ms, measured on good | vth_fall, vth_rise, hysteresis | falling_threshold, threshold_sigma, hysteresis |
+| threshold | power-up, then a fast pass at 2 V/ms locates each edge, and a second run crosses a 55 mV window around each edge at 0.05 V/ms, measured on good; trim code by trim_code | vth_fall, vth_rise, hysteresis | falling_threshold, threshold_sigma, hysteresis |
 | quiescent | power-up, settle past the release delay, average of the supply current over the last 20 us of 1 ms | iq | quiescent_current |
-| dip | settled at 1.8 V, step to 1.35 V with a 1 us edge | assert_time, hold_peak | assert_time, dip_hold |
+| dip | settled at 1.8 V, step to 1.35 V with a 1 us edge; trim code by trim_code | assert_time, hold_peak | assert_time, dip_hold |
 | por | ramp from 0 V to vdd in {ramp_time} | rst_peak from vdd = 1.0 V to the later of vdd = 1.47 V and the last rise of good before the final rise of rst_n | por_hold |
 | por_stall | 20 us ramp from 0 V to {stall_level}, held for 1.2 ms | rst_peak from vdd = 1.0 V to the end | por_stall_hold, por_stall_between |
 | ripple | settled at 1.70 V, then 100 mVpp at 10 MHz for 50 us | rst_min over the ripple | ripple_immunity |
 | function | power-up, 1.35 V dip and recovery, slow fall to 1.0 V held for 300 us, slow rise | errors (wrong states at 17 check times, and any rst_n above 0.1 V from 10 us after the supply falls below 1.45 V until it returns above 1.47 V), vref_margin, and the reset timing | function_typical, function |
-| startup | the bias cell on its own ammeter, loaded by the reference, comparator, delay and divider cells, ramp from 0 V in {ramp_time} | ibias_ratio, the bias cell's current 50 us after the ramp over its value 1 ms later, each averaged over 5 us, and 0 below 5 nA settled; isu_settled, the start-up branch's current 1 ms after the ramp | bias_startup, startup_off |
+| startup | eritrip_biasref with ammeters in vddb and in its two start-up ports, loaded by the comparator, delay and divider cells, ramp from 0 V in {ramp_time} | ibias_ratio, the bias core's current 50 us after the ramp over its value 1 ms later, each averaged over 5 us, and 0 below 5 nA settled; isu_settled, the start-up branch's current 1 ms after the ramp | bias_startup, startup_off |
+| porting | the comparator biased from eritrip_biasref at ss, 0 C, with inputs through 1 MOhm, at vdd = 1.45 V and 1.0 V | the porting note's figures, each beside its equation's value | porting_cm_headroom, porting_swing, porting_slew_time, porting_reset_hold |
 
-The por_stall, dip_hold and function whole-waveform rows come from the design review and are the project's own rows. The model bench (model_agreement) is not built yet.
+The por_stall, dip_hold, startup_off, whole-waveform function and porting rows are the project's own rows, from the design review and the porting note (`doc/porting_note.rst`). The model testbench (model_agreement) is not built yet.
 
-Each testbench drives the supply through 10 Ohm, drives the trim pins through 1 kOhm and loads rst_n with 1 pF. Reset counts as asserted below 0.1 V and as released above 90 % of vdd. The dip and ripple testbenches start from the settled operating point, and their post scripts fail the run unless reset is released at the start. Every post script also fails a run in which vtap, vref or vbp leaves the rails, which is how a false operating point of the resistor model shows.
+Each testbench drives the supply through 10 Ohm, drives the trim pins through 1 kOhm and loads rst_n with 1 pF. Reset counts as asserted below 0.1 V and as released above 90 % of vdd. The dip and ripple testbenches start from the settled operating point, and their post scripts fail the run unless reset is released at the start. Every post script also fails a run in which vtap, vref or vbp or a trim-segment node leaves the rails, which is how a false operating point of the resistor model shows. The threshold measurement also refuses a trip that lies less than 5 mV into its slow window, because the comparator was then already overdriven when the window began.
 
 The decks set trtol = 1, gear integration and reltol = 1e-4 (the ripple deck keeps the default reltol). With the defaults, the divider's res_xhigh_po model can jump to a false solution at hundreds of volts during the start-up kick (see the design notes). The power-up decks start from all nodes at 0 V.
 
-The halving check of the threshold testbench's slow rate runs outside CI with `make rate-check` (ss_cold at 0, 27 and 70 C, at 0.05 and 0.025 V/ms). Its last run, with the testbench as committed, moved vth_fall by 0.9, 0.6 and 0.4 mV and vth_rise by 1.0, 1.1 and 1.0 mV.
+The halving check of the threshold testbench's slow rate runs outside CI with `make rate-check` (ss_cold at 0, 27 and 70 C, at 0.05 and 0.025 V/ms). Its last run, on the first release's schematics with 30 mV windows, moved vth_fall by 0.9, 0.6 and 0.4 mV and vth_rise by 1.0, 1.1 and 1.0 mV. It has not been rerun on the extracted core.
+
+## Planted faults
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `tests/faults/hyst_on_rst_n.patch` | the top level drives the divider's hysteresis switch from rst_n instead of rst | por_stall_between |
+| `tests/faults/msu_drain_on_vbn.patch` | the layout script wires the start-up sink's drain to vbn instead of vbp | startup_off, on the extracted core |
+
+The model fault of release 0.3 is not built yet.
 
 ## Run times
 
-Each deck's time with `signoff sim signoff/eritrip.toml BENCH --corner CORNER -j 1` (one ngspice run at a time, post script included), on this project's 8-core development machine, with nothing else running. Pinned to one core with taskset, the threshold deck's ngspice run alone took 33 s, so one core is all that a run uses.
+Each deck's wall time in the 8-core CI run, taken from its run folder, with up to 8 runs at once (post script included):
 
-| Testbench | Condition | Time | Target |
-|---|---|---|---|
-| threshold | ss_cold, 0 C | 34 s | 20 s, missed (on the pending list) |
-| quiescent | tt | 16 s | 60 s |
-| dip | tt | 16 s | 60 s |
-| por | tt, 20 us and 1 ms ramps | 18 s and 20 s | 60 s |
-| por_stall | tt, 1.40 V | 14 s | 60 s |
-| ripple | tt | 35 s | 60 s |
-| function | tt | 44 s | 60 s |
-| startup | tt, 20 us and 1 ms ramps | 16 s and 18 s | 60 s |
+| Testbench | Condition | Time |
+|---|---|---|
+| threshold | each corner and temperature | 50 to 59 s |
+| threshold | each of the 30 mismatch samples at tt | 49 s on average, 54 s at most |
+| quiescent | tt | 13 s |
+| dip | each corner | 18 to 23 s |
+| por | 20 us and 1 ms ramps | 15 to 16 s and 22 to 24 s |
+| por_stall | each run | 16 to 19 s |
+| ripple | each corner | 45 to 70 s |
+| function | each corner | 55 to 58 s |
+| startup | 20 us and 1 ms ramps | 18 to 19 s and 28 to 32 s |
 
-The whole CI run (`.ci/run` on a clean clone, with an empty HOME, pinned to 2 cores with taskset) took 932 s, against 30 minutes. It is the run that the results table quotes.
-
+The run count, not the deck times, is what the plan budgets. The whole CI run (`.ci/run` on a clean clone, with an empty HOME) took 427 s on this project's 8-core machine (commit a02e9f5), and 1536 s pinned to 2 cores with taskset (commit 19eba34, the same design), against the 30 minutes that CI aims at on 8 cores.
