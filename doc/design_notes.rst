@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note gives a failure met while the design was brought up, its cause and the fix. Figures come from schematic runs at the corner named.
+Each note gives a failure met while the design was brought up, its cause and the fix. Figures come from schematic runs at the corner named, unless a note names the extracted core.
 
 Delay trigger drew microamps
 ----------------------------

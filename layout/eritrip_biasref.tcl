@@ -233,6 +233,22 @@ proc bridge {u v y} {
 
 # Vertical well or substrate tap in diffusion and li, tied up to m2 only at
 # the given heights, so that m1 bridges may cross it elsewhere.
+# Tap columns at both sides of an array and between every two of its
+# columns, tied to the rail's leads that cross the array.
+proc tap_array {kind rail left right slots bottom top} {
+    global left_leads px0 unit_pitch_x
+    set ties {}
+    foreach entry $left_leads {
+        lassign $entry net y
+        if {$net eq $rail && $y > $bottom && $y < $top} {lappend ties $y}
+    }
+    set xs [list $left $right]
+    for {set s 0} {$s < $slots - 1} {incr s} {
+        lappend xs [expr {$px0 + ($s + 0.5) * $unit_pitch_x}]
+    }
+    foreach x $xs {tap_column $kind $x $bottom $top $ties}
+}
+
 proc tap_column {kind x y1 y2 ties} {
     if {$kind eq "n"} {set diff nsd; set cont nsc} else {set diff psd; set cont psc}
     rect $diff [expr {$x - 0.205}] $y1 [expr {$x + 0.205}] $y2
@@ -373,16 +389,7 @@ set p_top_edge [expr {$py0 + ($prows - 1) * $unit_pitch_y + $unit_w / 2.0 + 0.6}
 set p_bottom_edge [expr {$py0 - $unit_w / 2.0 - 0.6}]
 
 # tap the n-well between every two columns and at both sides
-set ties {}
-foreach entry $left_leads {
-    lassign $entry net y
-    if {$net eq "vddb"} {lappend ties $y}
-}
-set tap_xs [list $p_left_tap $p_right_tap]
-for {set s 0} {$s < $pslots - 1} {incr s} {
-    lappend tap_xs [expr {$px0 + ($s + 0.5) * $unit_pitch_x}]
-}
-foreach x $tap_xs {tap_column n $x $p_bottom_edge $p_top_edge $ties}
+tap_array n vddb $p_left_tap $p_right_tap $pslots $p_bottom_edge $p_top_edge
 puts "PMOS array done"
 
 # Row of assorted devices with a gate band above and a contact band below.
@@ -540,16 +547,7 @@ for {set q 1} {$q < $nrows - 1} {incr q} {
 }
 set n_top_edge [expr {$ny0 + ($nrows - 1) * $unit_pitch_y + $unit_w / 2.0 + 0.6}]
 set n_bottom_edge [expr {$ny0 - $unit_w / 2.0 - 0.6}]
-set ties {}
-foreach entry $left_leads {
-    lassign $entry net y
-    if {$net eq "vss" && $y > $n_bottom_edge && $y < $n_top_edge} {lappend ties $y}
-}
-set tap_xs [list $n_left_tap $n_right_tap]
-for {set s 0} {$s < $nslots - 1} {incr s} {
-    lappend tap_xs [expr {$px0 + ($s + 0.5) * $unit_pitch_x}]
-}
-foreach x $tap_xs {tap_column p $x $n_bottom_edge $n_top_edge $ties}
+tap_array p vss $n_left_tap $n_right_tap $nslots $n_bottom_edge $n_top_edge
 puts "NMOS array done"
 
 # place the pnp pair and the filter capacitors
