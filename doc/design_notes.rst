@@ -122,4 +122,4 @@ Growing M3 and M4 to W = 2.85 um, L = 19 um brought the offset sigma from 2.3 to
 Lag check balanced at fs
 ------------------------
 
-The first crossings run put the bias cell at 560 nA instead of 100 nA at fs (fast NMOS, slow PMOS, 1.8 V, 27 C). The lag check compares a PMOS copy of the core current (MPL) with an NMOS copy twice as large (MNL), and at fs the two currents met, so its output sat at 0.7 V and the following inverter drew 0.5 uA. The same run also stopped the dip testbench with a numeric overflow. MNL now has twice the width, four times MPL's current when settled, and both fs runs passed (bias current 102 nA). The stronger copy releases the start-up earlier, though. On the 20 us ramp at ss_cold the bias current 50 us after the ramp now reads 0.918 of its settled value (0.995 before), and 30 seeded samples at ss_cold (make mismatch, seed 7) read 0.897 to 0.942, one of them under the limit of 0.9. That sample is on the pending list. A copy between the two widths, or a start-up that hands over later at slow corners, is the next step.
+The first crossings run put the bias cell at 560 nA instead of 100 nA at fs (fast NMOS, slow PMOS, 1.8 V, 27 C). The lag check compares a PMOS copy of the core current (MPL) with an NMOS copy twice as large (MNL), and at fs the two currents met, so its output sat at 0.7 V and the following inverter drew 0.5 uA. The same run also stopped the dip testbench with a numeric overflow. MNL now has twice the width, four times MPL's current when settled, and both fs runs passed (bias current 102 nA). The stronger copy releases the start-up earlier, though. On the 20 us ramp at ss_cold the bias current 50 us after the ramp now reads 0.918 of its settled value (0.995 before), and 30 seeded samples at ss_cold (make mismatch, seed 7) read 0.897 to 0.942, one of them under the limit of 0.9. MNL is now 3 um wide, three times MPL's current when settled, and the start-up sink MSU is shorter (L = 6 um), so that it brings the core nearer its settled current before it hands over. The fs runs of the startup and dip testbenches pass (bias current 102 nA, bias_startup 1.040). On the 20 us ramp bias_startup reads 1.022, 0.963 and 1.027 on the schematic and 1.060, 1.011 and 1.055 on the extracted core at tt, ss_cold and ff_hot. With 30 seeded samples on the extracted core (signoff sim startup, seed 7) it reads 1.0006 to 1.0165 at ss_cold and 1.0566 to 1.0648 at tt.

@@ -34,7 +34,7 @@ First review
      - serious
      - About 5 pF on vbp makes the bias loop settle with a 25 to 50 us time constant, too slow for a 20 us ramp. A bench with one mirror leg as load hides this.
      - A start-up branch injects at least 0.5 uA until a replica leg shows the core near its design current, then is fully off. The start-up bench loads the bias with the reference, comparator, delay and divider cells.
-     - bias_startup on 20 us and 1 ms ramps at every corner, and the planted layout fault on the start-up branch. Met on the extracted core: 0.918 to 1.011 on the 20 us ramp (T2 below). The fault msu_drain_on_vbn is caught by startup_off.
+     - bias_startup on 20 us and 1 ms ramps at every corner, and the planted layout fault on the start-up branch. Met on the extracted core: 1.011 to 1.060 on the 20 us ramp (T2 below). The fault msu_drain_on_vbn is caught by startup_off.
    * - R5
      - serious
      - The mismatch budget left out the resistors, which add 8.6 mV at 0.35 um width.
@@ -120,7 +120,7 @@ Review of the first release
      - serious
      - bias_startup read 1.095 at tt on the 20 us ramp, and 30 mismatch samples at ss_cold reached 1.1004, over the locked 1.1.
      - The core current doubled at the same density, so the loop keeps its speed with the grown devices, and the start-up's push on vbn is weaker (design notes).
-     - bias_startup on the extracted core: 0.977, 0.918 and 1.011 on the 20 us ramp at tt, ss_cold and ff_hot, so at most 1.07 holds. Under mismatch at ss_cold (make mismatch, 30 samples, seed 7): 0.897 to 0.942, so at most 1.07 holds, but one sample lies under the row's 0.9 since the lag check was strengthened for the fs crossing (design notes). Open, on the pending list.
+     - bias_startup on the extracted core: 1.060, 1.011 and 1.055 on the 20 us ramp at tt, ss_cold and ff_hot, and 0.963 at ss_cold on the schematic. Under mismatch on the extracted core (signoff sim startup, 30 samples, seed 7): 1.0006 to 1.0165 at ss_cold and 1.0566 to 1.0648 at tt. Met, after the lag check's NMOS copy and the start-up sink were resized (design notes).
    * - T3
      - serious
      - The release delay ended in a latching ramp detector, where the specification names a Schmitt output.

@@ -155,12 +155,12 @@ set pmos_misc {
 set nmos_misc {
     {MNC sky130_fd_pr__nfet_01v8_lvt 5 0.5 16 {kd vbp} vbn}
     {MNS1 sky130_fd_pr__nfet_01v8 4 8 1 {ssrc det} vbn}
-    {MNL sky130_fd_pr__nfet_01v8 4 8 1 {vss lag} vbn}
+    {MNL sky130_fd_pr__nfet_01v8 3 8 1 {vss lag} vbn}
     {MNI1 sky130_fd_pr__nfet_01v8 0.42 1 1 {vss lagb} lag}
     {MNA2 sky130_fd_pr__nfet_01v8 0.42 1 1 {vss nand} lagb}
     {MNA1 sky130_fd_pr__nfet_01v8 0.42 1 1 {nand kick} det}
     {MNI2 sky130_fd_pr__nfet_01v8 1 0.5 1 {vss ready} kick}
-    {MSU sky130_fd_pr__nfet_01v8 0.42 8 1 {start_sink vbp} kick}
+    {MSU sky130_fd_pr__nfet_01v8 0.42 6 1 {start_sink vbp} kick}
 }
 set misc_geometry [dict create]
 foreach spec [concat $pmos_misc $nmos_misc] {
