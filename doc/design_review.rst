@@ -49,7 +49,7 @@ First review
      - minor
      - The threshold bench's ramp error grows as the square root of the rate, and a uniform ramp slow enough for 1 mV costs 35 ms of transient a run.
      - Two-pass threshold deck: fast ramps at 2 V/ms locate each edge, then a 30 mV window is crossed at 0.05 V/ms, measured on good.
-     - The threshold testbench at the rate and at half the rate (make rate-check). Its last run, on the first release's schematics, moved vth_fall by 0.4 to 0.9 mV and vth_rise by 1.0 to 1.1 mV at ss_cold. It has not been rerun on the extracted core. The slow windows are now 55 mV wide, because the extracted comparator lags the fast pass by up to 45 mV (design notes).
+     - The threshold testbench at the rate and at half the rate (make rate-check). On the extracted core it moved vth_fall by 0.74 to 0.94 mV and vth_rise by 0.74 to 0.77 mV at ss_cold, 0 to 70 C. Met. The slow windows are now 55 mV wide, because the extracted comparator lags the fast pass by up to 45 mV (design notes).
    * - R8
      - minor
      - The CPU budget did not add up.
@@ -173,4 +173,4 @@ Review of the plan for releases 0.2 and 0.3
      - serious
      - The kit's MIM generator stops at 2 um by 2 um, so a generated Miller capacitor would triple Cc.
      - Cc is drawn as a plain capm box of 1 um by 1 um with its via.
-     - LVS of the comparator matches (its own configuration, SIGNOFF PASS in the CI run). The rate check on the extracted core (make rate-check) has not been run; its last run was on the first release's schematics.
+     - LVS of the comparator matches (its own configuration, SIGNOFF PASS in the CI run). The rate check on the extracted core (make rate-check) moved vth_fall by at most 0.94 mV and vth_rise by at most 0.77 mV at ss_cold.

@@ -152,7 +152,7 @@ Each testbench drives the supply through 10 Ohm, drives the trim pins through 1 
 
 The decks set trtol = 1, gear integration and reltol = 1e-4 (the ripple deck keeps the default reltol). With the defaults, the divider's res_xhigh_po model can jump to a false solution at hundreds of volts during the start-up kick (see the design notes). The power-up decks start from all nodes at 0 V.
 
-The halving check of the threshold testbench's slow rate runs outside CI with `make rate-check` (ss_cold at 0, 27 and 70 C, at 0.05 and 0.025 V/ms). Its last run, on the first release's schematics with 30 mV windows, moved vth_fall by 0.9, 0.6 and 0.4 mV and vth_rise by 1.0, 1.1 and 1.0 mV. It has not been rerun on the extracted core.
+The halving check of the threshold testbench's slow rate runs outside CI with `make rate-check` (ss_cold at 0, 27 and 70 C, at 0.05 and 0.025 V/ms). On the extracted core (commit 61121c1, signoff sim with --samples 0 at ss_cold), halving the rate moved vth_fall by 0.94, 0.83 and 0.74 mV and vth_rise by -0.77, -0.75 and -0.74 mV at 0, 27 and 70 C, all under 1 mV.
 
 ## Planted faults
 
