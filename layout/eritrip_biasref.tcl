@@ -143,7 +143,7 @@ set n_top [make_fet biasref_nu_top sky130_fd_pr__nfet_01v8 \
 set pmos_misc {
     {XMC1 sky130_fd_pr__pfet_01v8_lvt 5 0.5 8 {c1 emit} vbg}
     {XMC2 sky130_fd_pr__pfet_01v8_lvt 5 0.5 8 {c2 vref} vbg}
-    {MPC sky130_fd_pr__pfet_01v8_lvt 5 0.5 8 {md vbn} vbp}
+    {MPC sky130_fd_pr__pfet_01v8_lvt 5 0.5 16 {md vbn} vbp}
     {MPR sky130_fd_pr__pfet_01v8_lvt 4 8 1 {vddb det} vbp}
     {MPL sky130_fd_pr__pfet_01v8_lvt 2 8 1 {vddb lag} vbp}
     {MPI1 sky130_fd_pr__pfet_01v8_lvt 0.42 1 1 {vddb lagb} lag}
@@ -153,7 +153,7 @@ set pmos_misc {
     {MSP sky130_fd_pr__pfet_01v8_lvt 0.42 8 1 {start_source vbn} ready}
 }
 set nmos_misc {
-    {MNC sky130_fd_pr__nfet_01v8_lvt 5 0.5 16 {kd vbp} vbn}
+    {MNC sky130_fd_pr__nfet_01v8_lvt 5 0.5 32 {kd vbp} vbn}
     {MNS1 sky130_fd_pr__nfet_01v8 4 8 1 {ssrc det} vbn}
     {MNL sky130_fd_pr__nfet_01v8 3 8 1 {vss lag} vbn}
     {MNI1 sky130_fd_pr__nfet_01v8 0.42 1 1 {vss lagb} lag}
@@ -269,15 +269,19 @@ proc tap_column {kind x y1 y2 ties} {
 puts "placing the PMOS array"
 set ptiles {
     {X  P2 X}
-    {D  P2 M}
-    {P2 D  P2}
+    {D  M  P2}
     {M  P2 D}
-    {P2 M  P1}
+    {P2 D  M}
+    {D  M  P2}
+    {M  P2 D}
+    {P1 D  M}
     {P2 P2 P2}
-    {P1 M  P2}
+    {M  D  P1}
     {D  P2 M}
-    {P2 D  P2}
-    {M  P2 D}
+    {P2 M  D}
+    {M  D  P2}
+    {D  P2 M}
+    {P2 M  D}
     {X  P2 X}
 }
 set ptrack_nets {vdd c1 vddb vbp md c2}
@@ -480,10 +484,13 @@ lassign [misc_row $nmos_misc $misc_geometry $px0 $top p vss] nm_ch_bottom nm_ch_
 
 # NMOS array
 #
-# The K pair is drawn as the MN0 stacks of three units (S) and the 16 units
-# of MNK (K), point-symmetric about the centre stack, with X a dummy.
+# The K pair is drawn as the MN0 stacks of three units (S) and the 32 units
+# of MNK (K), point-symmetric about the centre of the array, with X a dummy.
 puts "placing the NMOS array"
 set nrows_pattern {
+    {K S S S K K K K X}
+    {K K K S S S K K K}
+    {X K K K K S S S K}
     {K S S S K K K K X}
     {K K K S S S K K K}
     {X K K K K S S S K}
@@ -512,7 +519,6 @@ for {set q 0} {$q < $nrows} {incr q} {
             lappend kinds [lindex $pattern [expr {$s - 1}]]
         }
     }
-    set centre [expr {$nrows / 2}]
     set stack_slot 0
     for {set s 0} {$s < $nslots} {incr s} {
         set u [lindex $units $s]
@@ -524,7 +530,7 @@ for {set q 0} {$q < $nrows} {incr q} {
         }
         lappend gates($q) [dict get $u gate_x]
         set gate_line($q) [dict get $u gate_y]
-        set forward [expr {$q < $centre || ($q == $centre && $s < $nslots / 2)}]
+        set forward [expr {2 * $q < $nrows - 1 || (2 * $q == $nrows - 1 && $s < $nslots / 2)}]
         if {$kind eq "K"} {
             if {$forward} {set a nsrc; set b kd} else {set a kd; set b nsrc}
             via1 [dict get $u left] [dict get $track_y $a]
@@ -610,10 +616,10 @@ foreach net $trunk_nets {
 set channel_right [expr {$channel_x + ($index - 1) * $trunk_pitch + 1.5}]
 
 # Unit resistors stand in one row, with dummies at both ends, the gate-line
-# resistor and half of RS next to them, and Rb, R1 and R2 interleaved in the
-# middle, mirrored about the centre unit of R2.
+# resistor and half of RS next to them, and R1, R2 and the two strings of Rb
+# (RB and RC) interleaved in the middle, mirrored about the centre unit of R2.
 puts "placing the resistor array"
-set outward {R1 R2 R1 R2 RB R1 R2 R1 R2 RB R1 R2 R1 R2 RB R1 R2 R1 R2}
+set outward {R1 R2 RB R1 R2 RC R1 R2 RB R1 R2 RC R1 R2 RB R1 R2 RC R1 R2 R1 R2}
 set core [concat [lreverse $outward] R2 $outward]
 set rs_half [lrepeat 10 RS]
 set columns [concat {X X RG RG} $rs_half $core $rs_half {X X X X}]
@@ -623,8 +629,8 @@ set pad_top [expr {$res_centre + $res_pad_top}]
 set pad_bottom [expr {$res_centre + $res_pad_bottom}]
 set top_band [expr {max($pad_top + 1.0, $left_top + 1.5)}]
 set bottom_band [expr {min($pad_bottom - 1.0, $left_bottom - 1.5)}]
-set top_nets {RB RS R1 R2 RG vss}
-set bottom_nets {RB RS R1 R2 vss nsrc ssrc emit vref vbp vbg}
+set top_nets {RB RC RS R1 R2 RG vss}
+set bottom_nets {RB RC RS R1 R2 vss nsrc ssrc emit vref vbp vbg}
 foreach net $top_nets {
     dict set top_y $net $top_band
     set top_band [expr {$top_band + $band_pitch}]
@@ -668,9 +674,9 @@ foreach kind $columns {
         set pad [expr {$side eq "top" ? $pad_top_in : $pad_bottom_in}]
         set external ""
         if {$is_start && $k == 1} {
-            set external [dict get {R1 emit R2 vref RB nsrc RS ssrc RG vbp} $kind]
+            set external [dict get {R1 emit R2 vref RB nsrc RC nsrc RS ssrc RG vbp} $kind]
         } elseif {!$is_start && $k == $n} {
-            set external [dict get {R1 vref R2 vss RB vss RS vss RG vbg} $kind]
+            set external [dict get {R1 vref R2 vss RB vss RC vss RS vss RG vbg} $kind]
         }
         if {$external ne ""} {
             if {$side eq "top"} {
