@@ -123,3 +123,8 @@ Lag check balanced at fs
 ------------------------
 
 The first crossings run put the bias cell at 560 nA instead of 100 nA at fs (fast NMOS, slow PMOS, 1.8 V, 27 C). The lag check compares a PMOS copy of the core current (MPL) with an NMOS copy twice as large (MNL), and at fs the two currents met, so its output sat at 0.7 V and the following inverter drew 0.5 uA. The same run also stopped the dip testbench with a numeric overflow. MNL now has twice the width, four times MPL's current when settled, and both fs runs passed (bias current 102 nA). The stronger copy releases the start-up earlier, though. On the 20 us ramp at ss_cold the bias current 50 us after the ramp now reads 0.918 of its settled value (0.995 before), and 30 seeded samples at ss_cold (make mismatch, seed 7) read 0.897 to 0.942, one of them under the limit of 0.9. MNL is now 3 um wide, three times MPL's current when settled, and the start-up sink MSU is shorter (L = 6 um), so that it brings the core nearer its settled current before it hands over. The fs runs of the startup and dip testbenches pass (bias current 102 nA, bias_startup 1.040). On the 20 us ramp bias_startup reads 1.022, 0.963 and 1.027 on the schematic and 1.060, 1.011 and 1.055 on the extracted core at tt, ss_cold and ff_hot. With 30 seeded samples on the extracted core (signoff sim startup, seed 7) it reads 1.0006 to 1.0165 at ss_cold and 1.0566 to 1.0648 at tt.
+
+Reference mismatch over its budget
+----------------------------------
+
+After the first resize the reference's sigma was 2.79 mV at the tap over 30 seeds (make block-mismatch), against its budget of 2.6 mV. Shifting the threshold of one device group at a time by the kit's mismatch coefficient (and each resistor group by its own) on the schematic showed where it came from: 2.66 mV from the vbp diode MPD, 1.12 mV from I2, 0.79 mV from MPM, 0.75 mV from Rb, 0.45 mV from MN0, 0.43 mV from R2, 0.33 mV from the K array and 0.27 mV from I1 (3.18 mV summed in quadrature). The diode dominates because I1, I2 and MPM all match against it, and vref moves 8.3 V per volt of its threshold. The core now runs at twice its current with every device at the same current density: MPD and MPM are four 3 by 3 groups each, MN0 two groups, the K array 32 units, Rb two parallel strings of six units, and the cascodes MPC and MNC twice as wide. vbp and vbn, and so the start-up's copies, keep their levels, and I1, I2, R1 and R2 are unchanged. The reference's sigma is 2.07 mV over the same 30 seeds (a netlist of the same circuit with its devices in another order gave 2.42 mV, which shows the uncertainty of 30 samples). On the extracted core bias_startup reads 1.040, 1.030 and 1.031 at tt, ss_cold and ff_hot, the bias cell draws 186 nA at tt (99.5 nA before), iq is 0.847 uA, and the threshold sigma is 5.40 mV at the configuration's seed. vref keeps its temperature behaviour (0.6014, 0.6029 and 0.6028 V at 0, 27 and 70 C) and its supply rejection. The larger bias also speeds the comparator: assert_time at ss_cold with code 3'b000 fell from 9.03 to 7.71 us.
