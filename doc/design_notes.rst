@@ -26,7 +26,7 @@ With only the level detector, ready rose while the NMOS gate line of the core st
 Input pair mismatch twice the estimate
 --------------------------------------
 
-A pfet_01v8_lvt pair of W = 8 um, L = 8 um gave 2.25 mV of offset sigma in the comparator, about twice the figure expected from a single-device mismatch run. The pair is now W = 16 um, L = 8 um, for 2.3 mV with the mirror included. Its larger gates load the tap, and the divider's filter capacitor counts them.
+A pfet_01v8_lvt pair of W = 8 um, L = 8 um gave 2.25 mV of offset sigma in the comparator, about twice the figure expected from a single-device mismatch run. The pair was widened to W = 16 um, L = 8 um, for 2.3 mV with the mirror included. Runs of 200 single devices later showed that the kit's mismatch scales as 1/sqrt(W L) for both device types, including series-parallel groups (10.9 mV um for pfet_01v8_lvt, 3.36 mV um for nfet_01v8, with about 1.55 times more at W = 0.42 um), so the mirror, not the pair, was the larger term (next note).
 
 False operating point of the divider
 ------------------------------------
@@ -118,6 +118,8 @@ Comparator offset over its budget
 ---------------------------------
 
 Growing M3 and M4 to W = 2.85 um, L = 19 um brought the offset sigma from 2.3 to 1.53 mV over 30 seeds at tt, against the budget of 1.0 mV. One-sigma threshold shifts, device by device, give 0.96 mV from the input pair, 0.77 mV from the mirror, 0.50 mV from the clamp's M8 and M16 and 0.29 mV from M20 and M21. Reaching 1.0 mV would take about 2.5 times the pair's area, which the tap's filter and the assert time would have to carry. The porting testbench also shows that the clamp devices still conduct at the trip point, so the first stage's gain is about 6 rather than 150, and the threshold difference between M4 at L = 19 um and M6 at L = 8 um appears as 2.2 mV of systematic offset at the input (5.4 mV at vdd, inside the 8 mV budget).
+
+Three further attempts followed, each with 30 fixed seeds (make block-mismatch) and the assert time of the dip testbench at ss_cold with code 3'b000 on the extracted core, because the pair's gates load the tap and that case decides with the least overdrive. First, M3 and M4 were each built as four strings of two W = 1.2 um, L = 16 um units in series (the W/L of M6, so the offset rule holds), drawn D A A B B B B A A D: 1.36 mV (1.25 mV over 100 seeds), assert 7.89 us. Second, the same with the pair at W = 48 um: 1.22 mV (1.13 mV over 100 seeds), but assert 9.90 us against at most 10 us, so it was dropped. Third, the pair at W = 40 um: 1.28 mV (1.18 mV over 100 seeds), assert 8.89 us, and this is the design. The narrow mirror units also moved the mean offset from -1.17 mV to about -0.2 mV. The remaining terms are the pair (about 0.8 mV), the clamp's M8 and M16 (0.49 mV, which conduct at the trip point) and M20 and M21 (0.30 mV). Larger clamp devices cut the sigma but cost about 0.5 us of assert time, because their gates load the 10 nA clamp node, and a regular-threshold pair leaves no common-mode headroom (VSG of 0.92 to 0.99 V). The budget of 1.0 mV therefore stays missed, on the pending list with these three attempts. threshold_sigma, which the budget serves, is met.
 
 Lag check balanced at fs
 ------------------------
