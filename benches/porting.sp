@@ -43,50 +43,38 @@ rinn ndrive inn 1g
 rservo good inn 9g
 cservo inn 0 1
 
-* copy of M4: four strings of two W=1.2 um, L=16 um units, body at vss
-.subckt m4copy d g s
-xa1 d g a 0 sky130_fd_pr__nfet_01v8 L=16 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 sa=0 sb=0 sd=0 mult=1 m=1
-xa2 a g s 0 sky130_fd_pr__nfet_01v8 L=16 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 sa=0 sb=0 sd=0 mult=1 m=1
-xb1 d g b 0 sky130_fd_pr__nfet_01v8 L=16 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 sa=0 sb=0 sd=0 mult=1 m=1
-xb2 b g s 0 sky130_fd_pr__nfet_01v8 L=16 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 sa=0 sb=0 sd=0 mult=1 m=1
-xc1 d g c 0 sky130_fd_pr__nfet_01v8 L=16 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 sa=0 sb=0 sd=0 mult=1 m=1
-xc2 c g s 0 sky130_fd_pr__nfet_01v8 L=16 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 sa=0 sb=0 sd=0 mult=1 m=1
-xd1 d g d 0 sky130_fd_pr__nfet_01v8 L=16 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 sa=0 sb=0 sd=0 mult=1 m=1
-xd2 d g s 0 sky130_fd_pr__nfet_01v8 L=16 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 sa=0 sb=0 sd=0 mult=1 m=1
-.ends m4copy
-
 * copies of the comparator's devices at its current density, body on source
 
 * NMOS gate line at I7 from a copy of M7 into a copy of M4
 xsource7 line4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
-xdiode4 line4 line4 0 m4copy
+xdiode4 line4 line4 0 0 sky130_fd_pr__nfet_01v8 L=19 W=2.85 nf=1 ad=0.8265 as=0.8265 pd=6.28 ps=6.28 nrd=0.102 nrs=0.102 sa=0 sb=0 sd=0 mult=1 m=1
 
 * PMOS gate line at I7, mirrored to I7 and 2 I7
-xsink line7 line4 0 m4copy
+xsink line7 line4 0 0 sky130_fd_pr__nfet_01v8 L=19 W=2.85 nf=1 ad=0.8265 as=0.8265 pd=6.28 ps=6.28 nrd=0.102 nrs=0.102 sa=0 sb=0 sd=0 mult=1 m=1
 xdiode7 line7 line7 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 xdouble4 line4b line7 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
 xsingle6 line6 line7 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 xdouble6 line6b line7 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
 
 * diodes of M4 and M6 at I7 and 2 I7
-xdiode4b line4b line4b 0 m4copy
+xdiode4b line4b line4b 0 0 sky130_fd_pr__nfet_01v8 L=19 W=2.85 nf=1 ad=0.8265 as=0.8265 pd=6.28 ps=6.28 nrd=0.102 nrs=0.102 sa=0 sb=0 sd=0 mult=1 m=1
 xdiode6 line6 line6 0 0 sky130_fd_pr__nfet_01v8 L=8 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 sa=0 sb=0 sd=0 mult=1 m=1
 xdiode6b line6b line6b 0 0 sky130_fd_pr__nfet_01v8 L=8 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 sa=0 sb=0 sd=0 mult=1 m=1
 
 * diodes of the pair device at I7 and 2 I7
-xdiode2 line2 line2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
-xsink2 line2 line4 0 m4copy
-xdiode2b line2b line2b vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
-xsink2b1 line2b line4 0 m4copy
-xsink2b2 line2b line4 0 m4copy
+xdiode2 line2 line2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0 mult=1 m=1
+xsink2 line2 line4 0 0 sky130_fd_pr__nfet_01v8 L=19 W=2.85 nf=1 ad=0.8265 as=0.8265 pd=6.28 ps=6.28 nrd=0.102 nrs=0.102 sa=0 sb=0 sd=0 mult=1 m=1
+xdiode2b line2b line2b vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0 mult=1 m=1
+xsink2b1 line2b line4 0 0 sky130_fd_pr__nfet_01v8 L=19 W=2.85 nf=1 ad=0.8265 as=0.8265 pd=6.28 ps=6.28 nrd=0.102 nrs=0.102 sa=0 sb=0 sd=0 mult=1 m=1
+xsink2b2 line2b line4 0 0 sky130_fd_pr__nfet_01v8 L=19 W=2.85 nf=1 ad=0.8265 as=0.8265 pd=6.28 ps=6.28 nrd=0.102 nrs=0.102 sa=0 sb=0 sd=0 mult=1 m=1
 
 * output resistance copies, each at two drain voltages 0.2 V apart
-xearly2a early2a line2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
-xearly2b early2b line2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
+xearly2a early2a line2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0 mult=1 m=1
+xearly2b early2b line2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0 mult=1 m=1
 vearly2a early2a 0 {vdd-0.5}
 vearly2b early2b 0 {vdd-0.7}
-xearly4a early4a line4 0 m4copy
-xearly4b early4b line4 0 m4copy
+xearly4a early4a line4 0 0 sky130_fd_pr__nfet_01v8 L=19 W=2.85 nf=1 ad=0.8265 as=0.8265 pd=6.28 ps=6.28 nrd=0.102 nrs=0.102 sa=0 sb=0 sd=0 mult=1 m=1
+xearly4b early4b line4 0 0 sky130_fd_pr__nfet_01v8 L=19 W=2.85 nf=1 ad=0.8265 as=0.8265 pd=6.28 ps=6.28 nrd=0.102 nrs=0.102 sa=0 sb=0 sd=0 mult=1 m=1
 vearly4a early4a 0 0.3
 vearly4b early4b 0 0.5
 xearly6a early6a line6 0 0 sky130_fd_pr__nfet_01v8 L=8 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 sa=0 sb=0 sd=0 mult=1 m=1
@@ -103,8 +91,8 @@ vearly7b early7b 0 {vdd-0.7}
 vcopy1 copy1 0 dc 0.58 ac 1
 vcopytail copytail 0 0.85
 vcopygate copygate 0 0.54
-xcopy2 copy1 copygate copytail copytail sky130_fd_pr__pfet_01v8_lvt L=8 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
-xcopy4 copy1 line4 0 m4copy
+xcopy2 copy1 copygate copytail copytail sky130_fd_pr__pfet_01v8_lvt L=8 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0 mult=1 m=1
+xcopy4 copy1 line4 0 0 sky130_fd_pr__nfet_01v8 L=19 W=2.85 nf=1 ad=0.8265 as=0.8265 pd=6.28 ps=6.28 nrd=0.102 nrs=0.102 sa=0 sb=0 sd=0 mult=1 m=1
 xcopy6 vdd copy1 0 0 sky130_fd_pr__nfet_01v8 L=8 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 sa=0 sb=0 sd=0 mult=1 m=1
 xcopy8 copytail 0 copy1 0 sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
 xcopy20 0 vdd copy1 copy1 sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1

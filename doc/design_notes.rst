@@ -119,7 +119,7 @@ Comparator offset over its budget
 
 Growing M3 and M4 to W = 2.85 um, L = 19 um brought the offset sigma from 2.3 to 1.53 mV over 30 seeds at tt, against the budget of 1.0 mV. One-sigma threshold shifts, device by device, give 0.96 mV from the input pair, 0.77 mV from the mirror, 0.50 mV from the clamp's M8 and M16 and 0.29 mV from M20 and M21. Reaching 1.0 mV would take about 2.5 times the pair's area, which the tap's filter and the assert time would have to carry. The porting testbench also shows that the clamp devices still conduct at the trip point, so the first stage's gain is about 6 rather than 150, and the threshold difference between M4 at L = 19 um and M6 at L = 8 um appears as 2.2 mV of systematic offset at the input (5.4 mV at vdd, inside the 8 mV budget).
 
-Three further attempts followed, each with 30 fixed seeds (make block-mismatch) and the assert time of the dip testbench at ss_cold with code 3'b000 on the extracted core, because the pair's gates load the tap and that case decides with the least overdrive. First, M3 and M4 were each built as four strings of two W = 1.2 um, L = 16 um units in series (the W/L of M6, so the offset rule holds), drawn D A A B B B B A A D: 1.36 mV (1.25 mV over 100 seeds), assert 7.89 us. Second, the same with the pair at W = 48 um: 1.22 mV (1.13 mV over 100 seeds), but assert 9.90 us against at most 10 us, so it was dropped. Third, the pair at W = 40 um: 1.28 mV (1.18 mV over 100 seeds), assert 8.89 us, and this is the design. The narrow mirror units also moved the mean offset from -1.17 mV to about -0.2 mV. The remaining terms are the pair (about 0.8 mV), the clamp's M8 and M16 (0.49 mV, which conduct at the trip point) and M20 and M21 (0.30 mV). Larger clamp devices cut the sigma but cost about 0.5 us of assert time, because their gates load the 10 nA clamp node, and a regular-threshold pair leaves no common-mode headroom (VSG of 0.92 to 0.99 V). The budget of 1.0 mV therefore stays missed, on the pending list with these three attempts. threshold_sigma, which the budget serves, is met.
+Three further attempts followed, each with 30 fixed seeds (make block-mismatch) and the assert time of the dip testbench at ss_cold with code 3'b000 on the extracted core, because the pair's gates load the tap and that case decides with the least overdrive. First, M3 and M4 were each built as four strings of two W = 1.2 um, L = 16 um units in series (the W/L of M6, so the offset rule holds), drawn D A A B B B B A A D: 1.36 mV (1.25 mV over 100 seeds), assert 7.89 us. Second, the same with the pair at W = 48 um: 1.22 mV (1.13 mV over 100 seeds), but assert 9.90 us against at most 10 us, so it was dropped. Third, the pair at W = 40 um: 1.28 mV (1.18 mV over 100 seeds), assert 8.89 us. The narrow mirror units also moved the mean offset from -1.17 mV to about -0.2 mV. This third version was merged and then withdrawn. Together with the doubled bias core (next note but one), both drawn and extracted, the power-up of every testbench from 0 V crawled: Newton needed about 26 iterations a time point while vdd was below about 0.4 V, and one threshold run at ss_cold, 27 C took 488 s, against 84 s with the earlier comparator and the doubled core, 67 s with this comparator and the earlier core, and 71 s with this comparator left schematic. The CI run could not carry that within its 30 minutes, and the cause was not found (over the first 5 us of one such run, trtol = 7 cut the time by about 40 %, and a larger or smaller gmin, rshunt, maxord = 2 and itl4 = 100 did not cut it). The comparator therefore keeps M3 and M4 at W = 2.85 um, L = 19 um and the pair at W = 32 um, with the 1.53 mV of the first resize. The remaining terms of the third version were the pair (about 0.8 mV), the clamp's M8 and M16 (0.49 mV, which conduct at the trip point) and M20 and M21 (0.30 mV). Larger clamp devices cut the sigma but cost about 0.5 us of assert time, because their gates load the 10 nA clamp node, and a regular-threshold pair leaves no common-mode headroom (VSG of 0.92 to 0.99 V). The budget of 1.0 mV therefore stays missed, on the pending list with these three attempts. threshold_sigma, which the budget serves, is met.
 
 Lag check balanced at fs
 ------------------------

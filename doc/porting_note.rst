@@ -18,7 +18,7 @@ In weak inversion the drain current grows as exp(VGS/(n UT)) and saturates as 1 
 - A device is saturated at VDS of about 4 UT (94 mV at 0 C), within 2 % of its saturated current, whatever its current.
 - With ro = VA/I, the intrinsic gain gm ro = VA/(n UT) does not depend on the current.
 
-The copies read n = 2.02 to 2.13 for all three device types at I7, higher than deep in weak inversion, because at this current density they sit near moderate inversion. The equations use these measured slope factors and the copies' Early voltages (13 to 16 V).
+The copies read n = 2.02 to 2.09 for all three device types at I7, higher than deep in weak inversion, because at this current density they sit near moderate inversion. The equations use these measured slope factors and the copies' Early voltages (13 to 16 V).
 
 Input common-mode range
 -----------------------
@@ -37,9 +37,9 @@ The lecture's section Output Voltage Range bounds out2 by the saturation of M7 a
 Systematic-offset rule
 ----------------------
 
-At balance the first stage has VDS3 = VDS4, so out1 = VGS3, and M6 must carry I7 at VGS6 = VGS4. The lecture derives the rule from the square law (section DC Bias Solution). In weak inversion the current at a given VGS is proportional to (W/L) exp((VGS - VT)/(n UT)), so with equal thresholds and slope factors the same rule follows: I6/I4 = (W/L)6/(W/L)4 = I7/(I5/2) = 2 (W/L)7/(W/L)5. With I7 = I5/2 (M7 at W = 20 um against M5 at 40 um, both at L = 8 um) it asks for (W/L)6 = (W/L)4, which M6 (1.2/8) and M4 (four parallel strings of two 1.2/16 units, 4.8/32) both meet at 0.15.
+At balance the first stage has VDS3 = VDS4, so out1 = VGS3, and M6 must carry I7 at VGS6 = VGS4. The lecture derives the rule from the square law (section DC Bias Solution). In weak inversion the current at a given VGS is proportional to (W/L) exp((VGS - VT)/(n UT)), so with equal thresholds and slope factors the same rule follows: I6/I4 = (W/L)6/(W/L)4 = I7/(I5/2) = 2 (W/L)7/(W/L)5. With I7 = I5/2 (M7 at W = 20 um against M5 at 40 um, both at L = 8 um) it asks for (W/L)6 = (W/L)4, which M6 (1.2/8) and M4 (2.85/19) both meet at 0.15.
 
-The rule fixes W/L only. M3 and M4 were built of L = 16 um units in series for matching while M6 keeps L = 8 um, and in weak inversion a threshold difference between the two lengths appears in full at out1. The copies measure it as rule_residual, VGS6 - VGS4 at I7. The input-referred offset is that residual divided by the first stage's gain, ``Vos = -(VGS6 - VGS4)/A1``. ngspice reads the offset as inp - inn with a servo from good back to inn. With the earlier single-device mirror (W = 2.85 um, L = 19 um) the equation and ngspice agreed at about -2.1 mV. With the series strings the copies still measure a 14.5 mV residual, so the equation gives -2.2 mV, but ngspice reads -0.64 mV (1.6 mV at vdd, inside the 8 mV that the threshold budget allows for the comparator's systematic offset). The equation takes each string as one device at its W/L, and the cause of the difference has not been traced. M4's units and M6 lie in the same model bin (L = 8 to 20.2 um), and a mirror in another bin would move the residual.
+The rule fixes W/L only. M3 and M4 were grown to L = 19 um for matching while M6 keeps L = 8 um, and in weak inversion a threshold difference between the two lengths appears in full at out1. The copies measure it as rule_residual, VGS6 - VGS4 at I7. The input-referred offset is that residual divided by the first stage's gain, ``Vos = -(VGS6 - VGS4)/A1``. ngspice reads the offset as inp - inn with a servo from good back to inn, so good trips with inp about 2 mV below inn (5.4 mV at vdd, inside the 8 mV that the threshold budget allows for the comparator's systematic offset). M4 and M6 lie in the same model bin (L = 8 to 20.2 um), and a mirror in another bin would move the residual.
 
 Gain of each stage
 ------------------
@@ -51,7 +51,7 @@ Slew and the Miller capacitor
 
 The lecture gives no slew equations, so they are derived here for the edge that asserts reset. inp steps to 0.54 V, the tap after a dip to 1.35 V, 60 mV below inn, through 1 MOhm.
 
-In weak inversion the pair steers ``I5 tanh(Vid/(2 n UT))`` toward out1, which is the whole tail current only for Vid well above 2 n UT (about 100 mV). The mirror gates (about 150 um2 of L = 16 um units) follow M1 slowly, and the mirror node has moved only mirror_lag (6 mV) when out2 turns, so M4 keeps its old current and out1 receives half of the steered current. The first-stage slew is then ``SR1 = I5 tanh(Vid/(2 n UT)) / (2 C(out1))``, with Vid taken halfway through the rise (overdrive_middle, 36 mV), because inp reaches its final level slowly through the source resistance.
+In weak inversion the pair steers ``I5 tanh(Vid/(2 n UT))`` toward out1, which is the whole tail current only for Vid well above 2 n UT (about 100 mV). The mirror gates (about 110 um2 at L = 19 um) follow M1 slowly, and the mirror node has moved only mirror_lag (9 mV) when out2 turns, so M4 keeps its old current and out1 receives half of the steered current. The first-stage slew is then ``SR1 = I5 tanh(Vid/(2 n UT)) / (2 C(out1))``, with Vid taken halfway through the rise (overdrive_middle, 36 mV), because inp reaches its final level slowly through the source resistance.
 
 The classic output slew, I5/Cc (slew2_miller), assumes that M6 can sink whatever the Miller current asks. Here M6's gate is ramped by out1 at SR1, and its current grows by e for every n UT at the gate. Integrating C(out2) dV/dt = -I7 (exp(SR1 t/(n UT)) - 1) gives the time from 90 % of vout_high to vdd/2 as ``t2 = (n UT/SR1) ln((1 + Q50 k)/(1 + Q90 k))``, with k = SR1/(I7 n UT) and Q90, Q50 the charges C(out2) dV down to each level. The replica of out2 leaves out the output inverter's Miller charge as it switches, which slows the last part of the fall in the run.
 
@@ -60,7 +60,7 @@ Cc is the smallest MIM capacitor, 1 um by 1 um. Its own charge, ``Cc (vout_high 
 Results
 -------
 
-Every row comes from the schematic, in the command above at corner ss_cold (ss, 0 C, res and cap high), at the supply in the last column. Inputs of the equations from the same run at 1.45 V: UT = 23.5 mV, n = 2.06 (pair) and 2.02 (driver), VA = 14.9, 14.9, 13.2 and 16.2 V for M2, M4, M6 and M7, I5 = 73.0 nA, VSG1 = 0.473 V, VGS3 = 0.585 V, clamp_depth = 58 mV, C(out1) = 97 fF, C(out2) = 19 fF, Cc = 3.46 fF.
+Every row comes from the schematic, in the command above at corner ss_cold (ss, 0 C, res and cap high), at the supply in the last column. Inputs of the equations from the same run at 1.45 V: UT = 23.5 mV, n = 2.09 (pair) and 2.02 (driver), VA = 15.3, 14.3, 13.2 and 16.2 V for M2, M4, M6 and M7, I5 = 73.0 nA, VSG1 = 0.482 V, VGS3 = 0.576 V, clamp_depth = 59 mV, C(out1) = 88 fF, C(out2) = 19 fF, Cc = 3.46 fF.
 
 .. list-table::
    :header-rows: 1
@@ -73,43 +73,43 @@ Every row comes from the schematic, in the command above at corner ss_cold (ss, 
      - Run
    * - cm_headroom (Vic,max - 0.6 V)
      - vdd - 4 UT - VSG1 - 0.6 V
-     - 0.283 V
-     - 0.319 V
+     - 0.274 V
+     - 0.311 V
      - ss_cold, 1.45 V, schematic
    * - cm_headroom
      - same
-     - -0.170 V
-     - -0.127 V
+     - -0.180 V
+     - -0.138 V
      - ss_cold, 1.0 V, schematic
    * - vic_min
      - VGS3 + 4 UT - VSG1
-     - 0.206 V
-     - 0.205 V
+     - 0.189 V
+     - 0.187 V
      - ss_cold, 1.45 V, schematic
    * - vout_high
      - vdd - VSD7 (triode)
-     - 1.441 V
+     - 1.442 V
      - 1.442 V
      - ss_cold, 1.45 V, schematic
    * - vout_low
      - at most 4 UT
      - 0.094 V
-     - 0.0044 V
+     - 0.0046 V
      - ss_cold, 1.45 V, schematic
    * - swing_margin
      - 0.1 vdd - 4 UT
      - 0.051 V
-     - 0.136 V
+     - 0.137 V
      - ss_cold, 1.45 V, schematic
    * - offset (inp - inn at the trip)
-     - -(VGS6 - VGS4)/A1, residual 14.5 mV
-     - -2.20 mV
-     - -0.64 mV
+     - -(VGS6 - VGS4)/A1, residual 13.4 mV
+     - -2.09 mV
+     - -2.18 mV
      - ss_cold, 1.45 V, schematic
    * - a1
      - (VA2 || VA4)/(n UT)
-     - 153
-     - 6.6
+     - 150
+     - 6.4
      - ss_cold, 1.45 V, schematic
    * - a2
      - (VA6 || VA7)/(n UT)
@@ -118,18 +118,18 @@ Every row comes from the schematic, in the command above at corner ss_cold (ss, 
      - ss_cold, 1.45 V, schematic
    * - slew1
      - I5 tanh(Vid/(2 n UT))/(2 C(out1))
-     - 0.129 V/us
-     - 0.106 V/us
+     - 0.146 V/us
+     - 0.133 V/us
      - ss_cold, 1.45 V, schematic
    * - slew2
      - (0.9 vout_high - vdd/2)/t2, Miller bound I5/Cc 21 V/us
-     - 2.83 V/us
-     - 1.97 V/us
+     - 3.06 V/us
+     - 2.31 V/us
      - ss_cold, 1.45 V, schematic
    * - slew_time (t2)
      - (n UT/SR1) ln((1 + Q50 k)/(1 + Q90 k))
-     - 0.202 us
-     - 0.291 us
+     - 0.187 us
+     - 0.248 us
      - ss_cold, 1.45 V, schematic
    * - miller_time
      - Cc (vout_high - vdd/2)/I5
@@ -147,4 +147,4 @@ Every row comes from the schematic, in the command above at corner ss_cold (ss, 
      - 13 nV
      - ss_cold, 1.0 V, schematic
 
-The same step gives the comparator's share of the assert-time budget at ss_cold. From the step to out2 at 90 % of its high level (first_time) takes 1.01 us against 1.5 us for the first stage, the second stage (slew_time) 0.29 us against 0.5 us, and the inverters from out2 to good (gate_time) 0.011 us against 0.2 us. The supply edge and the tap crossing, budgeted at 2.5 us, are not in this testbench, and the dip testbench times the whole assertion against its 10 us limit.
+The same step gives the comparator's share of the assert-time budget at ss_cold. From the step to out2 at 90 % of its high level (first_time) takes 0.86 us against 1.5 us for the first stage, the second stage (slew_time) 0.25 us against 0.5 us, and the inverters from out2 to good (gate_time) 0.011 us against 0.2 us. The supply edge and the tap crossing, budgeted at 2.5 us, are not in this testbench, and the dip testbench times the whole assertion against its 10 us limit.

@@ -173,11 +173,11 @@ set ring_bottom {guard 1 viagate 50 viagb 100}
 set ring_top {guard 1 viagate 50 viagt 100}
 
 # M1 (A) and M2 (B) as common-centroid fingers between dummies: D A A B B B B A A D
-device pair pfet_01v8_lvt [dict merge $ring_top {w 10 l 8 nf 10}]
+device pair pfet_01v8_lvt [dict merge $ring_top {w 8 l 8 nf 10}]
 
-# M3 (A) and M4 (B) as common-centroid rows D A A B B B B A A D. Each row is one string of two
-# series units, joined by the shared middle diffusion, which stays unconnected.
-device mirror nfet_01v8 [dict merge $ring_bottom {w 1.2 l 16 nf 2 m 10}]
+# M3 (A) and M4 (B) as common-centroid rows D A B B A D. Half of 2.85 um is off the 5 nm grid, so each
+# row is 1.43 um and M3 and M4 come out 0.35 % wider than in the schematic.
+device mirror nfet_01v8 [dict merge $ring_bottom {w 1.43 l 19 nf 1 m 6}]
 
 # M5 (four fingers) and M7 (two fingers) share one array on vbp, with
 # diffusions vdd tail vdd tail vdd out2 vdd
@@ -264,52 +264,29 @@ tap_m1 a tail [diff_x pair 0] [strip_y pair -1]
 # Wire the mirror rows: dummies to vss, gates to mirror, M3 diode
 
 set rows {}
-for {set j 0} {$j < 10} {incr j} {
-    lappend rows [expr {[field mirror y] + ($j - 4.5) * [field mirror pitch]}]
+for {set j 0} {$j < 6} {incr j} {
+    lappend rows [expr {[field mirror y] + ($j - 2.5) * [field mirror pitch]}]
 }
 set drain [diff_x mirror 0]
-set source [diff_x mirror 2]
-set gates [list [gate_x mirror 0] [gate_x mirror 1]]
+set source [diff_x mirror 1]
+set centre [field mirror x]
 set half_w [expr {[field mirror w] / 2.0}]
 set gate_offset [expr {$half_w + [field mirror contact]}]
 set bypass [expr {[left mirror] - 0.3}]
-set gate_low [expr {[lindex $rows 1] - $gate_offset}]
-set gate_high [expr {[lindex $rows 8] + $gate_offset}]
 
 m1 $source [ring_y mirror -1] $track(b,vss)
 via1 $source $track(b,vss)
 extend b vss $source
 m1h [lindex $rows 0] $drain $source
-m1h [lindex $rows 9] $drain $source
-
-# Tie the dummy gates, the upper ones to the source column on metal2,
-# because a metal1 stub up to the ring left them floating in LVS
-set dummy_high [expr {[lindex $rows 9] + $gate_offset}]
-foreach x $gates {
-    m1 $x [expr {[lindex $rows 0] - $gate_offset}] [ring_y mirror -1]
-    via1 $x $dummy_high
-}
-via1 $source $dummy_high
-wire_h metal2 $dummy_high [lindex $gates 0] $source 0.36
-
-# Join the two gate columns on metal2 above and below the active rows
-foreach y [list $gate_low $gate_high] {
-    foreach x $gates {
-        via1 $x $y
-    }
-    wire_h metal2 $y {*}$gates 0.36
-}
-foreach x $gates {
-    m1 $x $gate_low $gate_high
-}
-
-# Take the A drains to the gates beside them, clear of the middle diffusions
-foreach j {1 2 7 8} {
-    m1h [lindex $rows $j] $bypass [lindex $gates 0]
-}
+m1h [lindex $rows 5] $drain $source
+m1 $centre [expr {[lindex $rows 0] - $gate_offset}] [ring_y mirror -1]
+m1h [expr {[lindex $rows 5] + $gate_offset}] $centre $source
+m1 $centre [expr {[lindex $rows 1] - $gate_offset}] [expr {[lindex $rows 4] + $gate_offset}]
+m1h [lindex $rows 1] $bypass $centre
+m1h [lindex $rows 4] $bypass $centre
 tap_m1 b mirror $bypass [lindex $rows 1]
-m1 $drain [lindex $rows 3] [lindex $rows 6]
-tap_m3 b out1 $drain [lindex $rows 6]
+m1 $drain [lindex $rows 2] [lindex $rows 3]
+tap_m3 b out1 $drain [lindex $rows 3]
 
 # Wire the single NMOS devices: up to channel B or down to the rail
 

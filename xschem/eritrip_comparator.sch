@@ -26,7 +26,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M1
-W=40
+W=32
 L=8
 nf=1
 mult=1
@@ -40,7 +40,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=M2
-W=40
+W=32
 L=8
 nf=1
 mult=1
@@ -51,6 +51,34 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M3
+W=2.85
+L=19
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M4
+W=2.85
+L=19
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -400 0 0 {name=M7
@@ -219,6 +247,14 @@ C {lab_pin.sym} 420 -170 0 0 {name=l9 sig_type=std_logic lab=out1}
 C {lab_pin.sym} 420 -230 0 0 {name=l10 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 380 -200 0 0 {name=l11 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 420 -200 0 0 {name=l12 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 20 -30 0 0 {name=l13 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 20 30 0 0 {name=l14 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 0 0 0 {name=l15 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 20 0 0 0 {name=l16 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 -30 0 0 {name=l17 sig_type=std_logic lab=out1}
+C {lab_pin.sym} 420 30 0 0 {name=l18 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 0 0 0 {name=l19 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 420 0 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 -370 0 0 {name=l21 sig_type=std_logic lab=out2}
 C {lab_pin.sym} 820 -430 0 0 {name=l22 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 -400 0 0 {name=l23 sig_type=std_logic lab=vbp}
@@ -265,8 +301,9 @@ C {lab_pin.sym} 2420 -170 0 0 {name=l64 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2380 -200 0 0 {name=l65 sig_type=std_logic lab=bad}
 C {lab_pin.sym} 2420 -200 0 0 {name=l66 sig_type=std_logic lab=vss}
 T {tail 100 nA, ten vbp units merged} 60 -420 0 0 0.2 0.2 {}
-T {W=40 L=8 keeps the pair's share of the offset sigma near 0.8 mV, and a larger gate would load the tap past the assert time} 60 -220 0 0 0.2 0.2 {}
+T {W=32 L=8 keeps the pair share of offset sigma near 0.8 mV} 60 -220 0 0 0.2 0.2 {}
 T {well on tail to keep supply off the inputs} 460 -220 0 0 0.2 0.2 {}
+T {W=2.85 L=19 keeps the W/L of M6 at 54 um2 to cut the mirror's share of the offset, and L stays in the 8 to 20.2 um model bin} 60 -20 0 0 0.2 0.2 {}
 T {50 nA, five vbp units merged} 860 -420 0 0 0.2 0.2 {}
 T {(W/L)6/(W/L)4 = 2 (W/L)7/(W/L)5, so (W/L)6 = (W/L)4 at I7 = I5/2} 860 -20 0 0 0.2 0.2 {}
 T {one vbp unit} 1310 -420 0 0 0.2 0.2 {}
@@ -395,294 +432,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4860 -200 0 0 {name=Cc model=cap_mim_m3_1 W=1 
 C {lab_pin.sym} 4860 -230 0 0 {name=l_cc_top lab=out1}
 C {lab_pin.sym} 4860 -170 0 0 {name=l_cc_bottom lab=out2}
 T {Miller capacitor at the smallest MIM size, because its Miller charge sets the decision time on a slow ramp} 4900 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M3_11
-W=1.2
-L=16
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 270 0 0 {name=lm1 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 20 330 0 0 {name=lm2 sig_type=std_logic lab=m3_1}
-C {lab_pin.sym} -20 300 0 0 {name=lm3 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 20 300 0 0 {name=lm4 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=M3_12
-W=1.2
-L=16
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 470 0 0 {name=lm5 sig_type=std_logic lab=m3_1}
-C {lab_pin.sym} 20 530 0 0 {name=lm6 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 500 0 0 {name=lm7 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 20 500 0 0 {name=lm8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M3_21
-W=1.2
-L=16
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 220 270 0 0 {name=lm9 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 220 330 0 0 {name=lm10 sig_type=std_logic lab=m3_2}
-C {lab_pin.sym} 180 300 0 0 {name=lm11 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 220 300 0 0 {name=lm12 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=M3_22
-W=1.2
-L=16
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 220 470 0 0 {name=lm13 sig_type=std_logic lab=m3_2}
-C {lab_pin.sym} 220 530 0 0 {name=lm14 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 180 500 0 0 {name=lm15 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 220 500 0 0 {name=lm16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M3_31
-W=1.2
-L=16
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 420 270 0 0 {name=lm17 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 420 330 0 0 {name=lm18 sig_type=std_logic lab=m3_3}
-C {lab_pin.sym} 380 300 0 0 {name=lm19 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 420 300 0 0 {name=lm20 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=M3_32
-W=1.2
-L=16
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 420 470 0 0 {name=lm21 sig_type=std_logic lab=m3_3}
-C {lab_pin.sym} 420 530 0 0 {name=lm22 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 380 500 0 0 {name=lm23 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 420 500 0 0 {name=lm24 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M3_41
-W=1.2
-L=16
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 620 270 0 0 {name=lm25 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 620 330 0 0 {name=lm26 sig_type=std_logic lab=m3_4}
-C {lab_pin.sym} 580 300 0 0 {name=lm27 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 620 300 0 0 {name=lm28 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=M3_42
-W=1.2
-L=16
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 620 470 0 0 {name=lm29 sig_type=std_logic lab=m3_4}
-C {lab_pin.sym} 620 530 0 0 {name=lm30 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 580 500 0 0 {name=lm31 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 620 500 0 0 {name=lm32 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=M4_11
-W=1.2
-L=16
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1020 270 0 0 {name=lm33 sig_type=std_logic lab=out1}
-C {lab_pin.sym} 1020 330 0 0 {name=lm34 sig_type=std_logic lab=m4_1}
-C {lab_pin.sym} 980 300 0 0 {name=lm35 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 1020 300 0 0 {name=lm36 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=M4_12
-W=1.2
-L=16
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1020 470 0 0 {name=lm37 sig_type=std_logic lab=m4_1}
-C {lab_pin.sym} 1020 530 0 0 {name=lm38 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 500 0 0 {name=lm39 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 1020 500 0 0 {name=lm40 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M4_21
-W=1.2
-L=16
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 270 0 0 {name=lm41 sig_type=std_logic lab=out1}
-C {lab_pin.sym} 1220 330 0 0 {name=lm42 sig_type=std_logic lab=m4_2}
-C {lab_pin.sym} 1180 300 0 0 {name=lm43 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 1220 300 0 0 {name=lm44 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 500 0 0 {name=M4_22
-W=1.2
-L=16
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 470 0 0 {name=lm45 sig_type=std_logic lab=m4_2}
-C {lab_pin.sym} 1220 530 0 0 {name=lm46 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1180 500 0 0 {name=lm47 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 1220 500 0 0 {name=lm48 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=M4_31
-W=1.2
-L=16
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1420 270 0 0 {name=lm49 sig_type=std_logic lab=out1}
-C {lab_pin.sym} 1420 330 0 0 {name=lm50 sig_type=std_logic lab=m4_3}
-C {lab_pin.sym} 1380 300 0 0 {name=lm51 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 1420 300 0 0 {name=lm52 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 500 0 0 {name=M4_32
-W=1.2
-L=16
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1420 470 0 0 {name=lm53 sig_type=std_logic lab=m4_3}
-C {lab_pin.sym} 1420 530 0 0 {name=lm54 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1380 500 0 0 {name=lm55 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 1420 500 0 0 {name=lm56 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=M4_41
-W=1.2
-L=16
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1620 270 0 0 {name=lm57 sig_type=std_logic lab=out1}
-C {lab_pin.sym} 1620 330 0 0 {name=lm58 sig_type=std_logic lab=m4_4}
-C {lab_pin.sym} 1580 300 0 0 {name=lm59 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 1620 300 0 0 {name=lm60 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 500 0 0 {name=M4_42
-W=1.2
-L=16
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1620 470 0 0 {name=lm61 sig_type=std_logic lab=m4_4}
-C {lab_pin.sym} 1620 530 0 0 {name=lm62 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1580 500 0 0 {name=lm63 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 1620 500 0 0 {name=lm64 sig_type=std_logic lab=vss}
-T {M3 and M4: four strings of two W=1.2 L=16 units each, W/L = 0.15 as M6} 0 200 0 0 0.2 0.2 {}
-T {153.6 um2 a side, nearly three times the old area, cuts the mirror's share of the offset} 0 230 0 0 0.2 0.2 {}
-T {units as narrow as M6 keep the systematic offset near zero and the mirror's gate small for the assert time} 0 260 0 0 0.2 0.2 {}
