@@ -8,6 +8,9 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import spice  # noqa: E402
 
 # corners of the locked limits, then the crossings
 CORNERS = {
@@ -71,10 +74,7 @@ def main():
     env = dict(os.environ, OMP_NUM_THREADS="1")
     command = ["ngspice", "-b", "deck.sp"]
     # run ngspice in the same compatibility mode as the sign-off runs
-    init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
-    if args.seed is not None:
-        init.append(f"set rndseed={args.seed}")
-    (run / ".spiceinit").write_text("\n".join(init) + "\n")
+    spice.write_init(run, args.seed)
     result = subprocess.run(command, cwd=run, env=env, capture_output=True, text=True)
     (run / "run.log").write_text(result.stdout + result.stderr)
     sys.stdout.write(result.stdout)
