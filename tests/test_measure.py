@@ -1,5 +1,6 @@
 """Measurement code against synthetic waveforms."""
 
+import math
 import pathlib
 import subprocess
 import sys
@@ -110,6 +111,12 @@ def test_por_held_run_counts_to_the_end():
 def test_ripple_takes_lowest_dip_in_either_order(name):
     figures = ripple.measure(load(name, ripple))
     assert figures["rst_min"] == pytest.approx(1.10, abs=0.01)
+
+
+def test_ripple_at_the_comparator_inputs():
+    figures = ripple.measure(load("ripple_deep_first.dat", ripple))
+    # the case samples the 10 MHz sine ten times a cycle, so its peaks read sin(72 deg) of 40 mVpp
+    assert figures["input_ripple"] == pytest.approx(40.0 * math.sin(math.radians(72)), abs=0.3)
 
 
 def test_ripple_needs_release():

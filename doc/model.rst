@@ -1,0 +1,121 @@
+Threshold and false-trip model
+==============================
+
+The model (model/eritrip_model.py) predicts the falling and rising thresholds, their spread, the noise at the comparator's input and the rate of false trips under supply ripple. Its parameters come from block runs at each corner through the same netlists as the whole monitor, so the drawn comparator and bias core enter as extracted layouts and the divider and the delay as schematics. The model bench (benches/model.py, the command bench ``model`` of the sign-off configuration) runs the blocks, evaluates the model, and then runs the threshold testbench on the whole monitor, so that every corner compares the two. You run it alone with::
+
+   signoff sim signoff/eritrip.toml model --corner tt,ss_cold,ff_hot
+
+Threshold
+---------
+
+The comparator trips when the tap meets the reference plus the comparator's offset and lag, ``k vth = vref(vth) + vos + vlag``. vref follows the supply, ``vref = vref0 + s (vdd - 1.50 V)``, so the threshold is solved at the trip point rather than at the corner's supply:
+
+``vth_fall = (vref0 - s 1.50 V + vos_fall + vlag_fall) / (k_fall - s)``
+
+vth_rise takes k_rise and the rising offset and lag, and the hysteresis is their difference. The block runs give each term:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Parameter
+     - Block run (benches/model/)
+     - Analysis
+   * - vref0, s
+     - eritrip_biasref with the comparator's input as its load, supply swept over 1.45, 1.50 and 1.55 V (reference.sp)
+     - DC
+   * - k_fall(code), k_rise(code)
+     - eritrip_divider at 1.50 V, each trim code with the hysteresis input low and high (divider.sp)
+     - operating point
+   * - vos, vlag
+     - eritrip_comparator biased by eritrip_biasref, its input ramped through vref at the tap's rate in the threshold testbench (0.4 times 50 V/s) and at an eighth of it (comparator_ramp.sp); the lag scales with the rate, so vlag = 8/7 of the difference between the two trips and vos is the rest
+     - transient
+
+Spread
+------
+
+A shift d of the comparator's input difference moves the threshold by d / (k - s), and a relative error e of the ratio moves k by e k, so ``sigma_vth = sqrt(sigma_vref^2 + sigma_vos^2 + (k vth sigma_ratio)^2) / (k - s)``. The three sigmas come from ``make block-mismatch`` (30 fixed seeds at tt, schematic), which writes model/block_mismatch.csv: 2.07 mV for vref, 1.53 mV for the comparator's offset and a relative 8.7e-4 for the divider's falling ratio at the nominal code. The model gives 6.6 mV at every corner, against 5.40 mV that the threshold testbench's 30 seeded samples gave in the sign-off run. Thirty samples leave an uncertainty of about 13 % on a sigma, and the seeds of the threshold testbench gave 5 to 7 mV (README), so the two agree within that.
+
+Noise
+-----
+
+The noise is an estimate from .noise runs at 1.50 V, with ngspice's sparse solver (KLU gives wrong .noise results), and it says so. Three densities add at the comparator's input: vref's output noise with the comparator as its load (reference.sp), the tap's noise (divider.sp), and the comparator's input-referred noise with both inputs held by sources at the trip (comparator_noise.sp). The first stage's small-signal response ``|A(f)/A(0)|^2`` (pole near 80 kHz at tt) sets the band that reaches the decision, and the densities are integrated from 1 Hz to 100 MHz through it.
+
+The kit's res_xhigh_po model makes no thermal noise in ngspice, because its body is a behavioural resistor: the tap's density at 1 Hz is 0.1 % of 4 k T R for the divider's source resistance k (1 - k) R. The model therefore adds ``4 k T k (1 - k) R`` shaped by the tap's own filter (from the same divider run's AC response). The thermal noise of Rb, R1 and R2 in the reference is missing in the same way and is not added, so the reference's figure is low by that part.
+
+False trips under ripple
+------------------------
+
+A supply sine of peak amplitude a reaches the tap through the divider and its filter (H_tap) and vref through the reference's supply rejection (H_ref), both from AC runs, so the input difference carries ``a |H_tap - H_ref|``. The margin left at a supply level V above the threshold is ``m = (V - vth_fall) (k - s) - a |H_tap - H_ref|``. Gaussian noise of rms sigma and spectrum S(f) crosses a level m at Rice's rate ``nu = nu0 exp(-m^2 / (2 sigma^2))`` with ``nu0 = sqrt(int f^2 S df / int S df)``, and the chance of at least one false trip in a time T is ``1 - exp(-nu T)``. The margin is taken at the ripple's peak for the whole cycle, so the rate is an upper bound. A ripple larger than the margin is counted as a certain trip. The comparator's own filtering of the ripple is left out, which again errs on the safe side.
+
+Results
+-------
+
+From the model bench at each corner, commit 8016cdf (figures in mV unless a unit is given):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - vth_fall, model
+     - 1.5031 V
+     - 1.4893 V
+     - 1.5143 V
+   * - vth_fall, transistors (threshold testbench at the corner's temperature, extracted)
+     - 1.5037 V
+     - 1.4900 V
+     - 1.5149 V
+   * - model_agreement (at most 8 mV)
+     - 0.64
+     - 0.71
+     - 0.52
+   * - vth_rise, model and transistors
+     - 1.5486 and 1.5476 V
+     - 1.5349 and 1.5341 V
+     - 1.5596 and 1.5587 V
+   * - vref0
+     - 602.85
+     - 597.57
+     - 607.19
+   * - s (mV/V)
+     - 1.86
+     - 2.30
+     - 1.63
+   * - vos_fall and vlag_fall
+     - -0.86 and -0.46
+     - -0.98 and -0.56
+     - -0.80 and -0.37
+   * - trim steps
+     - 14.5 to 18.0
+     - 14.4 to 17.9
+     - 14.6 to 18.1
+   * - trim span about 3'b100
+     - -61.5 to +52.2
+     - -61.0 to +51.8
+     - -61.9 to +52.5
+   * - threshold sigma
+     - 6.60
+     - 6.61
+     - 6.60
+   * - noise at the input (reference, comparator, tap), uV rms
+     - 86, 124, 43
+     - 78, 109, 36
+     - 105, 144, 53
+   * - noise at the input, total, and at vdd, uV rms
+     - 157 and 394
+     - 139 and 349
+     - 186 and 467
+   * - ripple at the input for 100 mVpp at 10 MHz, mVpp
+     - 1.06
+     - 0.93
+     - 1.16
+   * - false trips a year at 1.70 V with 100 mVpp at 10 MHz
+     - 0
+     - 0
+     - 0
+
+At 1.70 V the margin at the input is about 78 mV, some 500 times the noise, so the rate underflows to zero. The ripple bench on the whole monitor checks the same case on transistors (ripple_immunity, rst_min at least 1.65 V at every corner). The datasheet plots the chance of a false trip within a year against ripple amplitude at 1.55 V.
