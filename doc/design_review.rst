@@ -44,7 +44,7 @@ First review
      - serious
      - Nothing in the bias or the PTAT copies is cascoded, so vref rises with the supply, and a model that takes vref at the corner's vdd predicts the threshold too high.
      - The model takes its block parameters at vdd = 1.50 V and carries the supply sensitivity of vref as a term.
-     - model_agreement at every corner. Not built yet (the model is part of release 0.3). The reference is cascoded, and vref moves 1.1 to 1.4 mV from 1.98 V to 1.45 V in the reference's supply testbench of the first release.
+     - model_agreement at every corner, in the model bench of the sign-off run: 0.64, 0.71 and 0.52 mV at tt, ss_cold and ff_hot (model bench run on commit 8016cdf; the model document gives the terms). The model takes s from the reference run at 1.45 to 1.55 V (1.6 to 2.3 mV/V) and solves the threshold at the trip point. Met.
    * - R7
      - minor
      - The threshold bench's ramp error grows as the square root of the rate, and a uniform ramp slow enough for 1 mV costs 35 ms of transient a run.
@@ -168,7 +168,7 @@ Review of the plan for releases 0.2 and 0.3
      - serious
      - A slip inside a block moves both sides of model_agreement, so a model fault planted there would not be caught.
      - The model fault goes where the block runs do not see it, or is caught by a row on an absolute figure of the model.
-     - Not built yet (release 0.3).
+     - The planted fault trim_bus_reversed reverses the trim bus at the top level. The model's divider runs drive the divider's own pins and do not see it, while the whole monitor's threshold falls by about three steps, so model_agreement fails under it. Its result is in the sign-off run of the CI job.
    * - U4
      - serious
      - The kit's MIM generator stops at 2 um by 2 um, so a generated Miller capacitor would triple Cc.
