@@ -75,8 +75,8 @@ crossings: netlist layout
 mismatch: netlist layout
 	signoff sim signoff/eritrip.toml startup function --corner ss_cold,ff_hot --samples 30 --seed 7 -j 4 --out build/mismatch
 
-# reference and comparator offset, 30 seeds each, at tt
-block-mismatch: netlist
+# reference, comparator offset and divider ratio, 30 seeds each, at tt
+block-mismatch: netlist layout
 	$(PYTHON) scripts/block_mismatch.py -j $(JOBS)
 
 # threshold sigma at more seeds than the sign-off run's

@@ -17,19 +17,40 @@ BLOCKS = {
     "comparator_offset": ("offset", 1.0, "mV"),
     "divider_ratio": ("ratio_fall_code4", 1.0, "1"),
 }
+# blocks run through the sign-off configuration, so that drawn cells are extracted
+SIGNOFF_BENCHES = ("reference_mismatch", "comparator_offset")
 TABLE = ROOT / "model/block_mismatch.csv"
 
 
+def figure(text, deck, where):
+    name, scale, _ = BLOCKS[deck]
+    match = re.search(rf"^{name} = ([-+0-9.eE]+)", text, re.M)
+    if not match:
+        raise RuntimeError(f"{deck} {where}: no {name} printed")
+    return float(match.group(1)) * scale
+
+
 def one(deck, seed, corner):
-    """Run one seeded sample and return its figure."""
+    """Run one seeded sample of a schematic block testbench and return its figure."""
     command = [sys.executable, str(ROOT / "scripts/blockbench.py"), str(ROOT / "benches/blocks" / f"{deck}.sp"),
                "--corner", corner, "--seed", str(seed), "--tag", f"_seed{seed}"]
     result = subprocess.run(command, capture_output=True, text=True)
-    name, scale, _ = BLOCKS[deck]
-    match = re.search(rf"^{name} = ([-+0-9.eE]+)", result.stdout, re.M)
-    if result.returncode != 0 or not match:
-        raise RuntimeError(f"{deck} seed {seed}: no {name} printed\n{result.stdout[-400:]}{result.stderr[-400:]}")
-    return float(match.group(1)) * scale
+    if result.returncode != 0:
+        raise RuntimeError(f"{deck} seed {seed}: exited with {result.returncode}\n{result.stderr[-400:]}")
+    return figure(result.stdout, deck, f"seed {seed}")
+
+
+def through_signoff(deck, samples, corner, jobs):
+    """Run a testbench's seeded samples through signoff sim and return their figures."""
+    out = ROOT / "build/block_mismatch" / deck
+    command = ["signoff", "sim", "signoff/eritrip.toml", deck, "--corner", corner, "--samples", str(samples),
+               "-j", str(jobs), "--out", str(out)]
+    # signoff sim exits non-zero when a row misses its budget, so the samples' logs decide
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    logs = sorted((out / "spec" / deck).glob(f"{corner}_sample_*/run.log"))
+    if len(logs) != samples:
+        raise RuntimeError(f"{deck}: signoff sim gave {len(logs)} of {samples} samples\n{result.stdout[-400:]}")
+    return [figure(log.read_text(), deck, log.parent.name) for log in logs]
 
 
 def main():
@@ -43,9 +64,13 @@ def main():
     # run the seeds of each block, then report its spread
     rows = []
     for deck in args.decks:
-        seeds = range(1, args.samples + 1)
-        with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-            values = list(pool.map(lambda seed: one(deck, seed, args.corner), seeds))
+        print(f"running {deck}, {args.samples} samples at {args.corner}", flush=True)
+        if deck in SIGNOFF_BENCHES:
+            values = through_signoff(deck, args.samples, args.corner, args.jobs)
+        else:
+            seeds = range(1, args.samples + 1)
+            with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
+                values = list(pool.map(lambda seed: one(deck, seed, args.corner), seeds))
         name, _, unit = BLOCKS[deck]
         mean, sigma = statistics.mean(values), statistics.stdev(values)
         if unit == "1":

@@ -1,6 +1,4 @@
-* reference with one mismatch draw
-.include header.spice
-.include ../../xschem/eritrip_biasref.spice
+* Reference level after a power-up ramp
 
 * supply ramp from 0 V in 20 us
 vsup sup 0 pwl(0 0 20u {vdd})

@@ -1,6 +1,4 @@
-Comparator input offset on a slow rising ramp
-.include header.spice
-.include ../../xschem/eritrip_comparator.spice
+* Comparator input offset on a slow rising ramp
 
 * supply through 10 Ohm
 vsupply supply 0 {vdd}

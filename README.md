@@ -121,7 +121,7 @@ No sample ended in a false divider state.
 | `xschem/` | the four leaf cells as xschem schematics (eritrip_biasref, eritrip_comparator, eritrip_divider, eritrip_delay); their first versions, and the merge of the first release's bias and reference cells into eritrip_biasref, were typed out by short scripts that were not kept, and the .sch files are the sources, edited directly |
 | `spice/eritrip.spice` | the top level, hand-written SPICE |
 | `layout/` | the Magic Tcl scripts of the drawn cells, and `png.py`, which draws the pictures in `doc/` |
-| `benches/` | one ngspice deck for each testbench of the sign-off configuration |
+| `benches/` | one ngspice deck for each testbench of the sign-off configuration, and the model's and the trim search's command benches |
 | `benches/cells/` | the testbenches of the drawn cells' own configurations |
 | `benches/blocks/` | block testbenches, run with `make block DECK=benches/blocks/NAME.sp CORNER=tt` |
 | `measure/` | the measurements, run as each testbench's post script on the waveforms its deck writes |
@@ -129,8 +129,9 @@ No sample ended in a false divider state.
 | `tests/faults/` | planted faults, each a patch applied to a copy of the project |
 | `signoff/` | the sign-off configurations, the project copy of the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings, which adds corners to the sign-off configuration and stays outside `signoff/`, because CI runs every configuration there |
-| `scripts/` | the block testbench runner, the block mismatch runs and the crossings report |
-| `doc/` | design review table, design notes, porting note, crossings report and layout pictures |
+| `model/` | the threshold and false-trip model (`eritrip_model.py`), the ngspice runner of its block decks (`spice.py`), and the block mismatch table that `make block-mismatch` writes (`block_mismatch.csv`, generated) |
+| `scripts/` | the block testbench runner, the block mismatch runs, the crossings report, and the datasheet's runs and renderer |
+| `doc/` | datasheet, model, trim procedure, design review table, design notes, porting note, crossings report and layout pictures; `doc/data/` holds the tables of the runs that the datasheet is made from |
 
 ## Testbenches
 
@@ -145,8 +146,10 @@ No sample ended in a false divider state.
 | function | power-up, 1.35 V dip and recovery, slow fall to 1.0 V held for 300 us, slow rise | errors (wrong states at 17 check times, and any rst_n above 0.1 V from 10 us after the supply falls below 1.45 V until it returns above 1.47 V), vref_margin, and the reset timing | function_typical, function |
 | startup | eritrip_biasref with ammeters in vddb and in its two start-up ports, loaded by the comparator, delay and divider cells, ramp from 0 V in {ramp_time} | ibias_ratio, the bias core's current 50 us after the ramp over its value 1 ms later, each averaged over 5 us, and 0 below 5 nA settled; isu_settled, the start-up branch's current 1 ms after the ramp | bias_startup, startup_off |
 | porting | the comparator biased from eritrip_biasref at ss, 0 C, with inputs through 1 MOhm, at vdd = 1.45 V and 1.0 V | the porting note's figures, each beside its equation's value | porting_cm_headroom, porting_swing, porting_slew_time, porting_reset_hold |
+| model | command bench (`benches/model.py`): block runs of the reference, the divider and the comparator at the corner (decks in `benches/model/`), then the threshold testbench on the whole monitor | vth_error, the model's thresholds, parameters, spread, noise and false-trip figures (`doc/model.rst`) | model_agreement |
+| trim | command bench (`benches/trim_search.py`): the threshold testbench at 3'b100 and 3'b101, the code chosen from the measured step, and the threshold testbench again at that code (`doc/trim.rst`) | vth_nominal, step, code, vth_trimmed, error | trimmed_threshold, trimmed_threshold_mismatch |
 
-The por_stall, dip_hold, startup_off, whole-waveform function and porting rows are the project's own rows, from the design review and the porting note (`doc/porting_note.rst`). The model testbench (model_agreement) is not built yet.
+The por_stall, dip_hold, startup_off, whole-waveform function, porting and trimmed_threshold rows are the project's own rows, from the design review, the porting note (`doc/porting_note.rst`) and the trim procedure (`doc/trim.rst`). The ripple testbench also prints the peak-to-peak ripple of vtap - vref (input_ripple), which the model document compares with the model's.
 
 Each testbench drives the supply through 10 Ohm, drives the trim pins through 1 kOhm and loads rst_n with 1 pF. Reset counts as asserted below 0.1 V and as released above 90 % of vdd. The dip and ripple testbenches start from the settled operating point, and their post scripts fail the run unless reset is released at the start. Every post script also fails a run in which vtap, vref or vbp or a trim-segment node leaves the rails, which is how a false operating point of the resistor model shows. The threshold measurement also refuses a trip that lies less than 5 mV into its slow window, because the comparator was then already overdriven when the window began.
 
@@ -160,8 +163,7 @@ The halving check of the threshold testbench's slow rate runs outside CI with `m
 |---|---|---|
 | `tests/faults/hyst_on_rst_n.patch` | the top level drives the divider's hysteresis switch from rst_n instead of rst | por_stall_between |
 | `tests/faults/msu_drain_on_vbn.patch` | the layout script wires the start-up sink's drain to vbn instead of vbp | startup_off, on the extracted core |
-
-The model fault of release 0.3 is not built yet.
+| `tests/faults/trim_bus_reversed.patch` | the top level connects the trim bus to the divider in reverse bit order, so 3'b100 selects the smallest segment; the model's divider runs drive the divider's own pins and do not see it | model_agreement |
 
 ## Run times
 
