@@ -15,7 +15,7 @@ CORNER ?= tt
 PYTHON ?= python3
 JOBS ?= 2
 
-.PHONY: all deps netlist layout main test lock-copy block rate-check crossings mismatch block-mismatch threshold-seeds clean
+.PHONY: all deps netlist layout main test lock-copy block rate-check crossings mismatch block-mismatch threshold-seeds datasheet datasheet-runs clean
 
 all: netlist layout
 
@@ -84,3 +84,11 @@ threshold-seeds: netlist layout
 	for seed in 2 3 7 8; do \
 	  signoff sim signoff/eritrip.toml threshold --corner tt --samples 30 --seed $$seed --out build/threshold_seed$$seed || exit 1; \
 	done
+
+# datasheet sweeps into doc/data; about an hour on 2 cores
+datasheet-runs: netlist layout
+	$(PYTHON) scripts/datasheet_runs.py
+
+# datasheet from the committed tables in doc/data
+datasheet:
+	$(PYTHON) scripts/datasheet.py

@@ -6,7 +6,8 @@
 .option trtol=1 method=gear reltol=1e-4
 
 * settled at 1.8 V, then 1.35 V with a 1 us edge
-vsupply supply 0 pwl(0 1.8 20u 1.8 21u 1.35 60u 1.35)
+.param dip_level=1.35
+vsupply supply 0 pwl(0 1.8 20u 1.8 21u {dip_level} 60u {dip_level})
 rsupply supply vdd 10
 
 * trim pins tied through 1k, nominal code 3'b100; the other tie of each pin
