@@ -143,8 +143,7 @@ These items of the sign-off configuration are open, each with its reason as the 
 
 | Key | Reason |
 |---|---|
-| `datasheet` | the datasheet of release 0.3 is not written yet |
-| `comparator_offset_budget` | the comparator's offset sigma is 1.53 mV over 30 seeds at tt (make block-mismatch), against its budget of 1.0 mV; of three recorded attempts (design notes, comparator offset over its budget) the best kept assert_time under 10 us at 1.28 mV, but with the doubled bias core its extracted netlist slowed every power-up about sixfold, beyond the CI time, so it was withdrawn; threshold_sigma itself is met |
+| `eritrip:spec:comparator_offset_sigma` | 1.47 mV over 30 seeded samples at tt on the extracted comparator (1.53 mV on the schematic), against the threshold budget's 1.0 mV; of three recorded attempts (design notes, comparator offset over its budget) the best kept assert_time under 10 us at 1.28 mV on the schematic, but with the doubled bias core its extracted netlist slowed every power-up about sixfold, beyond the CI time, so it was withdrawn; threshold_sigma itself is met |
 
 These points of the datasheet sweeps have no figure:
 
