@@ -34,7 +34,7 @@ vth_rise takes k_rise and the rising offset and lag, and the hysteresis is their
 Spread
 ------
 
-A shift d of the comparator's input difference moves the threshold by d / (k - s), and a relative error e of the ratio moves k by e k, so ``sigma_vth = sqrt(sigma_vref^2 + sigma_vos^2 + (k vth sigma_ratio)^2) / (k - s)``. The three sigmas come from ``make block-mismatch`` (30 fixed seeds at tt, schematic), which writes model/block_mismatch.csv: 2.07 mV for vref, 1.53 mV for the comparator's offset and a relative 8.7e-4 for the divider's falling ratio at the nominal code. The model gives 6.6 mV at every corner, against 5.40 mV that the threshold testbench's 30 seeded samples gave in the sign-off run. Thirty samples leave an uncertainty of about 13 % on a sigma, and the seeds of the threshold testbench gave 5 to 7 mV (README), so the two agree within that.
+A shift d of the comparator's input difference moves the threshold by d / (k - s), and a relative error e of the ratio moves k by e k, so ``sigma_vth = sqrt(sigma_vref^2 + sigma_vos^2 + (k vth sigma_ratio)^2) / (k - s)``. The three sigmas come from ``make block-mismatch`` (30 fixed seeds at tt), which writes model/block_mismatch.csv: 2.02 mV for vref and 1.47 mV for the comparator's offset, both through the sign-off configuration with the drawn cells extracted, and a relative 8.7e-4 for the divider's falling ratio at the nominal code (schematic). With them the model gives 6.4 mV. The results below were made at commit 8016cdf, when the table still held the schematic figures (2.07 and 1.53 mV), and read 6.6 mV. The threshold testbench's 30 seeded samples gave 5.40 mV in the sign-off run. Thirty samples leave an uncertainty of about 13 % on a sigma, and the seeds of the threshold testbench gave 5 to 7 mV (README), so the two agree within that.
 
 Noise
 -----

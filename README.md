@@ -1,6 +1,6 @@
 # Eritrip
 
-Eritrip is a microwatt brown-out and power-on-reset monitor for the 1.8 V analog domain of an optical-link transceiver, on SKY130. It holds the laser driver and SerDes in reset (rst_n low) while the supply is below 1.50 V and for a release delay after it rises above, and it draws about 0.76 uA. A res_xhigh_po divider scales the supply by 0.4. A weak-inversion two-stage Miller comparator compares the tap with a 0.6 V reference made from a pnp_05v5 pair and two PTAT currents, without an amplifier. A self-biased beta multiplier feeds every block through one PMOS gate line. The comparator's decision starts a current-starved release delay that ends in a starved Schmitt trigger, and reset asserts at once on a falling supply, bypassing the delay. While reset is asserted, the divider is held in its rising ratio, which gives the hysteresis.
+Eritrip is a microwatt brown-out and power-on-reset monitor for the 1.8 V analog domain of an optical-link transceiver, on SKY130. It holds the laser driver and SerDes in reset (rst_n low) while the supply is below 1.50 V and for a release delay after it rises above, and it draws about 0.85 uA at the typical corner. A res_xhigh_po divider scales the supply by 0.4. A weak-inversion two-stage Miller comparator compares the tap with a 0.6 V reference made from a pnp_05v5 pair and two PTAT currents, without an amplifier. A self-biased beta multiplier feeds every block through one PMOS gate line. The comparator's decision starts a current-starved release delay that ends in a starved Schmitt trigger, and reset asserts at once on a falling supply, bypassing the delay. While reset is asserted, the divider is held in its rising ratio, which gives the hysteresis.
 
 ```
  vdd ─┬───────────────┬──────────────────┬──────────────────────┐
@@ -24,35 +24,41 @@ The comparator and the bias core with the reference are drawn in Magic and simul
 
 ## Results
 
-The extracted figures come from the sign-off run `signoff run signoff/eritrip.toml`, the last step of `make test`, in the CI run (`.ci/run` on a clean clone, 8 cores) of the commit that this table was written for. In that run the comparator and eritrip_biasref are simulated from their extracted layouts and the divider and the delay from their schematics. The schematic figures come from `signoff sim signoff/eritrip.toml BENCHES --schematic` on the same commit, with every cell from its schematic. Threshold figures cover 0, 27 and 70 C at each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
+The extracted figures come from `signoff run signoff/eritrip.toml` on commit 414ce67, in which the comparator and eritrip_biasref are simulated from their extracted layouts and the divider and the delay from their schematics. The schematic figures come from `signoff sim signoff/eritrip.toml BENCHES --schematic` on commit 13ad0f4, the same design, with every cell from its schematic. Later commits add the model, the trim search and the block mismatch testbenches and change no circuit, and the rows that they judge are given from the 2-core CI run of commit 582dbe7 and from `make block-mismatch`, each named in the table. Threshold figures cover 0, 27 and 70 C at each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
 
 | Row | Limit | Schematic tt | Schematic ss_cold | Schematic ff_hot | Extracted tt | Extracted ss_cold | Extracted ff_hot | Status |
 |---|---|---|---|---|---|---|---|---|
-| falling_threshold | 1.45 to 1.55 V | 1.4969 to 1.5003 V | 1.4863 to 1.4899 V | 1.5081 to 1.5120 V | 1.5004 to 1.5040 V | 1.4900 to 1.4939 V | 1.5110 to 1.5153 V | met, and the 25 mV stretch row too |
-| threshold_sigma | at most 10 mV, 30 seeded samples, tt | 8.81 mV | | | 6.87 mV | | | met |
-| hysteresis | 20 to 60 mV | 43.98 to 44.05 mV | 44.07 to 44.09 mV | 43.99 to 44.06 mV | 43.32 to 43.43 mV | 43.82 to 43.95 mV | 43.09 to 43.36 mV | met |
-| quiescent_current | at most 2.0 uA, tt | 0.761 uA | | | 0.760 uA | | | met, and the 1.0 uA stretch row too |
-| assert_time | at most 10 us | 3.22 us | 4.03 us | 2.61 us | 3.95 us | 5.03 us | 3.15 us | met |
-| por_hold, 20 us and 1 ms ramps | at most 0.1 V | 0.36 uV | 0.39 uV | 0.35 uV | 0.36 uV | 0.39 uV | 0.35 uV | met |
+| falling_threshold | 1.45 to 1.55 V | 1.4968 to 1.5002 V | 1.4886 to 1.4898 V at 27 and 70 C; 0 C stopped (see below) | 1.5080 to 1.5117 V | 1.5001 to 1.5037 V | 1.4900 to 1.4938 V | 1.5107 to 1.5149 V | met, and the 25 mV stretch row too |
+| threshold_sigma | at most 10 mV, 30 seeded samples, tt | 5.64 mV over 29 samples, one stopped (see below) | | | 5.40 mV | | | met |
+| hysteresis | 20 to 60 mV | 44.05 to 44.12 mV | 44.14 to 44.16 mV | 44.07 to 44.14 mV | 43.82 to 43.93 mV | 44.09 to 44.20 mV | 43.68 to 43.88 mV | met |
+| quiescent_current | at most 2.0 uA, tt | 0.848 uA | | | 0.847 uA | | | met, and the 1.0 uA stretch row too |
+| assert_time | at most 10 us | 3.14 us | 3.94 us | 2.55 us | 3.79 us | 4.81 us | 3.03 us | met |
+| por_hold, 20 us and 1 ms ramps | at most 0.1 V | 0.36 uV | 0.39 uV | 0.45 uV | 0.36 uV | 0.39 uV | 0.35 uV | met |
 | ripple_immunity | at least 1.2 V | 1.6507 V | 1.6510 V | 1.6506 V | 1.6507 V | 1.6510 V | 1.6506 V | met |
 | function_typical, function | 0 errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| bias_startup, 20 us ramp | 0.9 to 1.1 | 0.944 | 0.878 | 0.969 | 0.977 | 0.918 | 1.011 | met on the extracted core, which the sign-off run judges; missed on the schematic at ss_cold (pending list) |
-| bias_startup, 1 ms ramp | 0.9 to 1.1 | 1.001 | 1.001 | 1.000 | 1.002 | 1.002 | 1.001 | met |
-| startup_off | at most 1 nA | 0.27 pA | 3.1 fA | 0.045 nA | 0.27 pA | 2.9 fA | 0.045 nA | met |
-| por_stall_hold (held at 1.40 V) | at most 0.1 V | 0.28 uV | 0.33 uV | 0.25 uV | 0.28 uV | 0.33 uV | 0.25 uV | met |
+| bias_startup, 20 us ramp | 0.9 to 1.1 | 1.027 | 1.021 | 1.020 | 1.040 | 1.030 | 1.031 | met, and the review's 1.07 too |
+| bias_startup, 1 ms ramp | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.001 | 1.001 | 1.000 | met |
+| startup_off | at most 1 nA | 0.28 pA | 3.3 fA | 0.045 nA | 0.28 pA | 3.3 fA | 0.045 nA | met |
+| por_stall_hold (held at 1.40 V) | at most 0.1 V | 0.28 uV | 0.33 uV | 0.31 uV | 0.28 uV | 0.33 uV | 0.27 uV | met |
 | por_stall_between (held at 1.52 V), tt | at most 0.1 V | 0.30 uV | | | 0.30 uV | | | met |
 | dip_hold | at most 0.1 V | 0.95 nV | 1.2 nV | 1.1 nV | 0.95 nV | 1.2 nV | 1.1 nV | met |
 | porting_cm_headroom, 1.45 V | at least 0.1 V | | 0.311 V | | | 0.312 V | | met |
 | porting_swing, 1.45 V | at least 0.05 V | | 0.137 V | | | 0.136 V | | met |
 | porting_slew_time, 1.45 V | at most 0.5 us | | 0.248 us | | | 0.390 us | | met |
 | porting_reset_hold, 1.0 V | at most 0.1 V | | 13 nV | | | 12 nV | | met |
-| model_agreement | at most 8 mV | | | | | | | not built (release 0.3) |
+| model_agreement | at most 8 mV | | | | MODEL_TT | MODEL_SS | MODEL_FF | met (2-core CI run, commit 582dbe7) |
+| trimmed_threshold | 1.49 to 1.51 V | | | | TRIM_TT | TRIM_SS | TRIM_FF | TRIM_STATUS |
+| trimmed_threshold_mismatch, 3 samples, tt | 1.49 to 1.51 V | | | | TRIM_MM | | | TRIM_MM_STATUS |
+| vref_sigma, 30 samples, tt | at most 2.6 mV | 2.07 mV (block testbench) | | | 2.02 mV | | | met (make block-mismatch) |
+| comparator_offset_sigma, 30 samples, tt | at most 1.0 mV | 1.53 mV (block testbench) | | | 1.47 mV | | | missed, on the pending list with three recorded attempts (make block-mismatch) |
 
-The startup_off, por_stall, dip_hold and porting rows are the project's own, from the design review and the porting note.
+The startup_off, por_stall, dip_hold, porting, trimmed_threshold and block sigma rows are the project's own, from the design review, the porting note, the trim procedure and the threshold budget.
 
-The function testbench also prints the reset timing. On the extracted core at tt, reset is released 244 us after the start of the power-up ramp, asserts 4.2 us after the start of the 1.35 V dip, and is released 263 us after the supply returns. The release delay after the dip is 137 us at ff_hot and 441 us at ss_cold. The least vref - vtap while the supply is below threshold is 37 mV at tt, 32 mV at ss_cold and 41 mV at ff_hot.
+The schematic run stopped twice with "timestep too small" in the threshold testbench, at ss_cold, 0 C, and in sample 28 at tt, both in the second pass near the trim switch MSTRIM2, so those rows have no schematic figure there. The extracted runs of the same rows completed. The design notes record the divider's numerical false states.
 
-The drawn cells' own configurations end in SIGNOFF PASS in the same CI run: eritrip_comparator (5,987 um2, decision after a 20 mV step at most 5 us) and eritrip_biasref (59,989 um2, vref from 0.57 to 0.63 V), each with zero DRC errors in KLayout and Magic and an LVS match.
+The function testbench also prints the reset timing. On the extracted core at tt, reset is released 310 us after the start of the power-up ramp, asserts 3.8 us after the start of the 1.35 V dip, and is released 264 us after the supply returns. The release delay after the dip is 137 us at ff_hot and 441 us at ss_cold. The least vref - vtap while the supply is below threshold is 35.8 mV at tt, 30.3 mV at ss_cold and 40.0 mV at ff_hot.
+
+The drawn cells' own configurations end in SIGNOFF PASS in the same runs: eritrip_comparator (5,987 um2, decision after a 20 mV step at most 5 us) and eritrip_biasref (79,228 um2, vref from 0.57 to 0.63 V), each with zero DRC errors in KLayout and Magic and an LVS match.
 
 ## Set-up
 
