@@ -161,14 +161,8 @@ def main():
             peak = model.input_ripple(amplitude * 0.5e-3, tap_gain[index], reference_gain[index])
             curve_rate = model.false_trip_rate(CURVE_LEVEL, blocks, peak, noise_input, noise_frequency)
             figures[f"trip_year_{name}_{amplitude}"] = model.false_trip_probability(curve_rate, model.SECONDS_PER_YEAR)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", flush=True)
-    return 0
+    return figures
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, OSError, KeyError) as error:
-        print(f"model bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.command(main, "model bench")

@@ -44,14 +44,8 @@ def main():
         "vth_trimmed": trimmed,
         "error": (trimmed - TARGET) * 1e3,
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", flush=True)
-    return 0
+    return figures
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, OSError) as error:
-        print(f"trim search: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.command(main, "trim search")

@@ -49,7 +49,7 @@ First review
      - minor
      - The threshold bench's ramp error grows as the square root of the rate, and a uniform ramp slow enough for 1 mV costs 35 ms of transient a run.
      - Two-pass threshold deck: fast ramps at 2 V/ms locate each edge, then a 30 mV window is crossed at 0.05 V/ms, measured on good.
-     - The threshold testbench at the rate and at half the rate (make rate-check). On the extracted core it moved vth_fall by 0.74 to 0.94 mV and vth_rise by 0.74 to 0.77 mV at ss_cold, 0 to 70 C. Met. The slow windows are now 55 mV wide, because the extracted comparator lags the fast pass by up to 45 mV (design notes).
+     - The threshold testbench at the rate and at half the rate (make rate-check). On the extracted core (commit 61121c1, before the doubled bias core) it moved vth_fall by 0.74 to 0.94 mV and vth_rise by 0.74 to 0.77 mV at ss_cold, 0 to 70 C. Met there, and not rerun on the doubled core. The slow windows are now 55 mV wide, because the extracted comparator lags the fast pass by up to 45 mV (design notes).
    * - R8
      - minor
      - The CPU budget did not add up.
@@ -114,13 +114,13 @@ Review of the first release
    * - T1
      - binding
      - threshold_sigma read 10.22 mV at the configuration's seed and 8.0 to 10.9 mV over four seeds, so the design sat on its limit. The comparator's offset came mostly from its NMOS mirror at W = 1.2 um, L = 8 um, and vref gave 3.1 mV at the tap.
-     - M3 M4 grown to W = 2.85 um, L = 19 um at the same W/L. The PTAT core, its mirror and the copies doubled in width with the core current doubled at the same density. The divider on 1.41 um units.
-     - Block mismatch runs (make block-mismatch, 30 seeds at tt): vref 2.79 mV at the tap against its budget of 2.6 mV, comparator offset 1.53 mV against 1.0 mV, both over their budgets. The divider's ratio mismatch is 1.3 mV at vdd by the kit's coefficient, against 1.5 mV (no block run). threshold_sigma: 6.87 mV at the configuration's seed (met), and 7.48, 9.40, 8.08 and 9.18 mV at seeds 2, 3, 7 and 8 (make threshold-seeds, outside CI, on an earlier state whose divider segments were 1.41 um units).
+     - M3 M4 grown to W = 2.85 um, L = 19 um at the same W/L. The PTAT core, its mirror and the copies doubled in width with the core current doubled at the same density, and then the bias core doubled again at the same densities, with Rb as two parallel strings, for the reference's budget (design notes). The divider on 1.41 um main units with 5.73 um segment units.
+     - Block mismatch runs (make block-mismatch, 30 seeds at tt, drawn cells extracted): vref 2.02 mV at the tap against its budget of 2.6 mV (met, row vref_sigma), comparator offset 1.47 mV against 1.0 mV (missed, row comparator_offset_sigma, pending with three recorded attempts), divider ratio relative 8.7e-4, 1.30 mV at vdd against 1.5 mV (met). threshold_sigma: 5.40 mV at the configuration's seed (extracted, met), 5.64 mV on the schematic over 29 samples, and 5.62 mV at seed 2 outside CI. Seeds 3, 7 and 8 were last run on an earlier state (9.40, 8.08 and 9.18 mV) and not rerun on this design.
    * - T2
      - serious
      - bias_startup read 1.095 at tt on the 20 us ramp, and 30 mismatch samples at ss_cold reached 1.1004, over the locked 1.1.
-     - The core current doubled at the same density, so the loop keeps its speed with the grown devices, and the start-up's push on vbn is weaker (design notes).
-     - bias_startup on the extracted core: 1.060, 1.011 and 1.055 on the 20 us ramp at tt, ss_cold and ff_hot, and 0.963 at ss_cold on the schematic. Under mismatch on the extracted core (signoff sim startup, 30 samples, seed 7): 1.0006 to 1.0165 at ss_cold and 1.0566 to 1.0648 at tt. Met, after the lag check's NMOS copy and the start-up sink were resized (design notes).
+     - The core current doubled at the same density, so the loop keeps its speed with the grown devices, and the start-up's push on vbn is weaker. The lag check's NMOS copy is three times the PMOS copy and the start-up sink is L = 6 um, so the start-up hands over near the settled current (design notes).
+     - bias_startup on the extracted core: 1.040, 1.030 and 1.031 on the 20 us ramp at tt, ss_cold and ff_hot (sign-off run, commit 414ce67), and 1.027, 1.021 and 1.020 on the schematic. Under mismatch on the extracted core (make mismatch, 30 samples, seed 7): MISMATCH_SU. Met.
    * - T3
      - serious
      - The release delay ended in a latching ramp detector, where the specification names a Schmitt output.
@@ -173,4 +173,4 @@ Review of the plan for releases 0.2 and 0.3
      - serious
      - The kit's MIM generator stops at 2 um by 2 um, so a generated Miller capacitor would triple Cc.
      - Cc is drawn as a plain capm box of 1 um by 1 um with its via.
-     - LVS of the comparator matches (its own configuration, SIGNOFF PASS in the CI run). The rate check on the extracted core (make rate-check) moved vth_fall by at most 0.94 mV and vth_rise by at most 0.77 mV at ss_cold.
+     - LVS of the comparator matches (its own configuration, SIGNOFF PASS in the CI run). The rate check on the extracted core (make rate-check, on commit 61121c1, before the doubled bias core) moved vth_fall by at most 0.94 mV and vth_rise by at most 0.77 mV at ss_cold. It has not been rerun on the doubled core.

@@ -4,12 +4,13 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 
 import numpy as np
 
 from measure import threshold
 from measure.__main__ import MONITOR_NODES
-from measure.waveform import MeasurementError, check_rails, read
+from measure.waveform import MeasurementError, check_rails, read, report
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -100,3 +101,12 @@ def monitor_threshold(folder, code=4, tag="threshold"):
     except MeasurementError as error:
         raise SimulationError(str(error)) from None
     return figures["vth_fall"], figures["vth_rise"]
+
+
+def command(main, label):
+    """Run a command bench's main, print its figures, and exit non-zero on a failed simulation."""
+    try:
+        report(main())
+    except (SimulationError, OSError, KeyError) as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        sys.exit(1)

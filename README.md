@@ -87,7 +87,7 @@ Two cells are drawn by short Magic Tcl scripts with the kit's device generators 
 | Cell | Script | Size | Matching |
 |---|---|---|---|
 | eritrip_comparator | `layout/eritrip_comparator.tcl` | 113.7 um by 52.7 um | input pair M1 M2 as fingers D A A B B B B A A D in an n-well of its own, tied to the common source; mirror M3 M4 as D A B B A D; the Miller capacitor a plain 1 um by 1 um capm box, because the kit's MIM generator stops at 2 um |
-| eritrip_biasref | `layout/eritrip_biasref.tcl` | 239.4 um by 250.3 um | the vbp mirror one common-centroid array of units with the PTAT copies I1 and I2 inside it and dummies around it; the K pair common-centroid; Rb, R1 and R2 interleaved units of one resistor row with dummies at both ends; the two pnps side by side |
+| eritrip_biasref | `layout/eritrip_biasref.tcl` | 248.4 um by 318.6 um | the vbp mirror one common-centroid array of units with the PTAT copies I1 and I2 inside it and dummies around it; the K pair common-centroid; Rb, R1 and R2 interleaved units of one resistor row with dummies at both ends; the two pnps side by side |
 
 The bias core and the reference are one cell, so that the PTAT mirror and its copies share one array. The cell keeps a supply port of its own for the beta multiplier (vddb) and two for the start-up branch (start_source, start_sink), which the top level joins to vdd and vss, so that the startup testbench reads those currents through ammeters. Benches probe nets and port currents only, because the extracted netlists are flat and renumbered.
 
@@ -95,26 +95,20 @@ Each drawn cell has a configuration of kind analog (`signoff/eritrip_comparator.
 
 ## Mismatch
 
-The block mismatch runs (`make block-mismatch`, 30 seeds at tt) give each block's sigma at the comparator's input. The divider's figure is computed from the kit's mismatch coefficient for its units, not simulated.
+The block mismatch runs (`make block-mismatch`, 30 fixed seeds at tt) give each block's sigma at the comparator's input. The reference and the comparator run through the sign-off configuration, so their drawn cells are extracted, and the sign-off run judges the same two testbenches as the project rows vref_sigma and comparator_offset_sigma. The divider stays a schematic and runs as a block testbench. The table is written to `model/block_mismatch.csv`, which the model reads.
 
 | Block | Sigma at the comparator input | At vdd | Budget at vdd |
 |---|---|---|---|
-| reference (vref) | 2.79 mV | 6.97 mV | 6.5 mV, missed |
-| comparator offset | 1.53 mV | 3.83 mV | 2.5 mV, missed |
-| divider ratio | | 1.3 mV (computed) | 1.5 mV |
-| root sum of squares | | 8.1 mV | about 7 mV |
+| reference (vref) | 2.02 mV | 5.05 mV | 6.5 mV, met |
+| comparator offset | 1.47 mV | 3.67 mV | 2.5 mV, missed (pending list, three attempts in the design notes) |
+| divider ratio | relative 8.7e-4 | 1.30 mV | 1.5 mV, met |
+| root sum of squares | | 6.4 mV | about 7 mV |
 
-On the whole monitor, threshold_sigma reads 6.87 mV at the configuration's seed (the CI run of the results table), against at most 10 mV. Outside CI, `make threshold-seeds` ran seeds 2, 3, 7 and 8 with 30 samples each on an earlier state of the design, whose divider segments were still 1.41 um units: 7.48, 9.40, 8.08 and 9.18 mV, with all 120 samples free of false divider states. The block sigmas add to about 8 mV, and an estimate from 30 samples scatters by about 13 % (one sigma) around the true value.
+On the whole monitor, threshold_sigma reads 5.40 mV at the configuration's seed (extracted, commit 414ce67) and 5.64 mV on the schematic over 29 samples, against at most 10 mV. Outside CI, seed 2 gave 5.62 mV on the same design (`signoff sim signoff/eritrip.toml threshold --corner tt --samples 30 --seed 2`). Seeds 3, 7 and 8 were not rerun on this design, and their last run, with `make threshold-seeds` on a state before the doubled bias core and the 5.73 um divider segments, gave 9.40, 8.08 and 9.18 mV (7.48 mV at seed 2). An estimate from 30 samples scatters by about 13 % (one sigma) around the true value.
 
-`make mismatch` runs the startup (20 us ramp) and function testbenches with 30 seeded samples (seed 7) at ss_cold and ff_hot. Its last run was made on the same earlier state (divider segments on 1.41 um units, tap capacitor 0.2 pF), on the extracted core:
+`make mismatch` runs the startup (20 us ramp) and function testbenches with 30 seeded samples (seed 7) at ss_cold and ff_hot, on the extracted core:
 
-| Testbench | Figure | ss_cold | ff_hot |
-|---|---|---|---|
-| startup | ibias_ratio, 20 us ramp | 0.897 to 0.942, one sample under 0.9 (on the pending list) | 1.006 to 1.015 |
-| function | errors | 0 in every sample | 0 in every sample |
-| function | vref_margin | 23.3 mV at least | 33.5 mV at least |
-
-No sample ended in a false divider state.
+MISMATCH_TABLE
 
 ## Crossings
 
@@ -161,7 +155,7 @@ Each testbench drives the supply through 10 Ohm, drives the trim pins through 1 
 
 The decks set trtol = 1, gear integration and reltol = 1e-4 (the ripple deck keeps the default reltol). With the defaults, the divider's res_xhigh_po model can jump to a false solution at hundreds of volts during the start-up kick (see the design notes). The power-up decks start from all nodes at 0 V.
 
-The halving check of the threshold testbench's slow rate runs outside CI with `make rate-check` (ss_cold at 0, 27 and 70 C, at 0.05 and 0.025 V/ms). On the extracted core (commit 61121c1, signoff sim with --samples 0 at ss_cold), halving the rate moved vth_fall by 0.94, 0.83 and 0.74 mV and vth_rise by -0.77, -0.75 and -0.74 mV at 0, 27 and 70 C, all under 1 mV.
+The halving check of the threshold testbench's slow rate runs outside CI with `make rate-check` (ss_cold at 0, 27 and 70 C, at 0.05 and 0.025 V/ms). On the extracted core (commit 61121c1, before the doubled bias core, signoff sim with --samples 0 at ss_cold), halving the rate moved vth_fall by 0.94, 0.83 and 0.74 mV and vth_rise by -0.77, -0.75 and -0.74 mV at 0, 27 and 70 C, all under 1 mV. It has not been rerun on the doubled core.
 
 ## Planted faults
 
