@@ -120,7 +120,7 @@ Review of the first release
      - serious
      - bias_startup read 1.095 at tt on the 20 us ramp, and 30 mismatch samples at ss_cold reached 1.1004, over the locked 1.1.
      - The core current doubled at the same density, so the loop keeps its speed with the grown devices, and the start-up's push on vbn is weaker. The lag check's NMOS copy is three times the PMOS copy and the start-up sink is L = 6 um, so the start-up hands over near the settled current (design notes).
-     - bias_startup on the extracted core: 1.040, 1.030 and 1.031 on the 20 us ramp at tt, ss_cold and ff_hot (sign-off run, commit 414ce67), and 1.027, 1.021 and 1.020 on the schematic. Under mismatch on the extracted core (make mismatch, 30 samples, seed 7): MISMATCH_SU. Met.
+     - bias_startup on the extracted core: 1.040, 1.030 and 1.031 on the 20 us ramp at tt, ss_cold and ff_hot (sign-off run, commit 414ce67), and 1.027, 1.021 and 1.020 on the schematic. Under mismatch on the extracted core (make mismatch, 30 samples, seed 7): 1.026 to 1.033 at ss_cold and 1.030 to 1.032 at ff_hot. Met.
    * - T3
      - serious
      - The release delay ended in a latching ramp detector, where the specification names a Schmitt output.
@@ -135,7 +135,7 @@ Review of the first release
      - serious
      - Threshold at tt, seed 8, sample 80004, and start-up at ss_cold, seed 7, sample 70016, ended with hyst_top and trim2_top held at -0.4 to -1 V.
      - Both samples reproduced in the sign-off runs' compatibility mode. The release of reset kicked hyst_top, and Newton stepped onto a far branch of the short hysteresis units' voltage coefficient (design notes). The divider now uses 1.41 um units.
-     - Both samples rerun with only the divider changed: every divider node within 11 mV of the rails. The wider divider only moved the branch, and later runs met it again at the release of reset and in one operating point. The hysteresis switch's gate is now slowed to about 0.1 us and the segment units are 5.73 um wide, which cleared every case found until then (design notes). The last crossings run found one more, in the operating point of the dip testbench at tt with code 3'b111 (vtap at 5238 V), which is open and on the pending list. Threshold at tt with 30 samples at seeds 2, 3, 7 and 8 and start-up and function at ss_cold and ff_hot with 30 samples at seed 7 (outside CI, on the state before the 5.73 um units): no false state. The CI run's 30 threshold samples: no false state. The false states are numerical, so the rail checks of every post script stay.
+     - Both samples rerun with only the divider changed: every divider node within 11 mV of the rails. The wider divider only moved the branch, and later runs met it again at the release of reset and in one operating point. The hysteresis switch's gate is now slowed to about 0.1 us and the segment units are 5.73 um wide, and the dip testbench holds the divider's nodes near their levels while it solves its operating point, which cleared every case found until then (design notes). Still open, as numerical misses outside CI: make mismatch at ss_cold found one false state in 30 function samples twice, on two designs (samples 70011 and 70001), and the schematic sign-off run stopped twice with 'timestep too small' at the trim switch. The extracted sign-off runs (commit 414ce67, and the 2-core CI run of commit 582dbe7) ran clean. The false states are numerical, so the rail checks of every post script stay, and a CI run that meets one fails.
    * - T6
      - minor
      - startup_off printed femtoamperes in nA at ss_cold, which signoff reads as a missing unit prefix.

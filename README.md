@@ -46,7 +46,7 @@ The extracted figures come from `signoff run signoff/eritrip.toml` on commit 414
 | porting_swing, 1.45 V | at least 0.05 V | | 0.137 V | | | 0.136 V | | met |
 | porting_slew_time, 1.45 V | at most 0.5 us | | 0.248 us | | | 0.390 us | | met |
 | porting_reset_hold, 1.0 V | at most 0.1 V | | 13 nV | | | 12 nV | | met |
-| model_agreement | at most 8 mV | | | | MODEL_TT | MODEL_SS | MODEL_FF | met (2-core CI run, commit 582dbe7) |
+| model_agreement | at most 8 mV | | | | 0.64 mV | 0.71 mV | 0.52 mV | met (2-core CI run, commit 582dbe7) |
 | trimmed_threshold | 1.49 to 1.51 V | | | | TRIM_TT | TRIM_SS | TRIM_FF | TRIM_STATUS |
 | trimmed_threshold_mismatch, 3 samples, tt | 1.49 to 1.51 V | | | | TRIM_MM | | | TRIM_MM_STATUS |
 | vref_sigma, 30 samples, tt | at most 2.6 mV | 2.07 mV (block testbench) | | | 2.02 mV | | | met (make block-mismatch) |
@@ -108,7 +108,13 @@ On the whole monitor, threshold_sigma reads 5.40 mV at the configuration's seed 
 
 `make mismatch` runs the startup (20 us ramp) and function testbenches with 30 seeded samples (seed 7) at ss_cold and ff_hot, on the extracted core:
 
-MISMATCH_TABLE
+| Testbench | Figure | ss_cold | ff_hot |
+|---|---|---|---|
+| startup | ibias_ratio, 20 us ramp | 1.026 to 1.033 | 1.030 to 1.032 |
+| function | errors | 0 in 29 samples; sample 70001 stopped on a false divider state (vtap at 2937 V at 3287 us, on the final slow rise) | 0 in every sample |
+| function | vref_margin | 27.6 mV at least (29 samples) | 37.2 mV at least |
+
+The false state is listed here as a miss of this run (`signoff sim signoff/eritrip.toml startup function --corner ss_cold,ff_hot --samples 30 --seed 7`, commit 13ad0f4). The design notes record it with the divider's other false states.
 
 ## Crossings
 
