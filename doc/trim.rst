@@ -43,6 +43,48 @@ The model bench predicts the trimmed threshold in two ways. ``trimmed`` applies 
      - 8.9 mV
      - 8.8 mV
 
-These model figures come from the model bench run at each corner on commit 8016cdf. The transistor figures are in the README's results table, from the sign-off run.
+These model figures come from the model bench run at each corner on commit 8016cdf. The trim bench on transistors, in the sign-off run of the 2-core CI job of commit 582dbe7 (extracted drawn cells), gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Run
+     - vth(3'b100)
+     - Measured step
+     - Code
+     - Trimmed
+   * - tt
+     - 1.5037 V
+     - 16.75 mV
+     - 3'b100
+     - 1.5037 V
+   * - ss_cold
+     - 1.4900 V
+     - 16.63 mV
+     - 3'b101
+     - 1.5066 V
+   * - ff_hot
+     - 1.5149 V
+     - 16.84 mV
+     - 3'b011
+     - 1.4984 V
+   * - tt, sample 1
+     - 1.5106 V
+     - 16.83 mV
+     - 3'b011
+     - 1.4944 V
+   * - tt, sample 2
+     - 1.5122 V
+     - 16.84 mV
+     - 3'b011
+     - 1.4957 V
+   * - tt, sample 3
+     - 1.5064 V
+     - 16.73 mV
+     - 3'b100
+     - 1.5064 V
+
+Every trimmed threshold lies within 1.50 V +/- 6.6 mV, inside the row's +/- 10 mV, and at each corner the model's trimmed threshold and code agree with the transistors' within 0.7 mV. The three samples are few, and the model's +/- 3 sigma residual of about 9 mV is the better guide to the trimmed accuracy of a population.
 
 Temperature is not trimmed. Over 0 to 70 C the untrimmed falling threshold moves by at most 4.2 mV at any corner (threshold testbench, sign-off run on commit 414ce67, extracted), and that drift adds to the trimmed error once you trim at one temperature. With the model's worst residual of 8.9 mV, a part trimmed at 27 C can reach about 1.50 V +/- 13 mV over temperature by the model.

@@ -22,6 +22,8 @@ Eritrip is a microwatt brown-out and power-on-reset monitor for the 1.8 V analog
 
 The comparator and the bias core with the reference are drawn in Magic and simulated from their extracted layouts. The divider and the delay stay schematics.
 
+The datasheet is `doc/datasheet.md` (made by `make datasheet` from the committed tables of `make datasheet-runs`). The threshold and false-trip model is described in `doc/model.rst`, the trim procedure in `doc/trim.rst`, the comparator's derivation in `doc/porting_note.rst`, the review findings in `doc/design_review.rst` and the design's failures and fixes in `doc/design_notes.rst`.
+
 ## Results
 
 The extracted figures come from `signoff run signoff/eritrip.toml` on commit 414ce67, in which the comparator and eritrip_biasref are simulated from their extracted layouts and the divider and the delay from their schematics. The schematic figures come from `signoff sim signoff/eritrip.toml BENCHES --schematic` on commit 13ad0f4, the same design, with every cell from its schematic. Later commits add the model, the trim search and the block mismatch testbenches and change no circuit, and the rows that they judge are given from the 2-core CI run of commit 582dbe7 and from `make block-mismatch`, each named in the table. Threshold figures cover 0, 27 and 70 C at each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
@@ -47,8 +49,8 @@ The extracted figures come from `signoff run signoff/eritrip.toml` on commit 414
 | porting_slew_time, 1.45 V | at most 0.5 us | | 0.248 us | | | 0.390 us | | met |
 | porting_reset_hold, 1.0 V | at most 0.1 V | | 13 nV | | | 12 nV | | met |
 | model_agreement | at most 8 mV | | | | 0.64 mV | 0.71 mV | 0.52 mV | met (2-core CI run, commit 582dbe7) |
-| trimmed_threshold | 1.49 to 1.51 V | | | | TRIM_TT | TRIM_SS | TRIM_FF | TRIM_STATUS |
-| trimmed_threshold_mismatch, 3 samples, tt | 1.49 to 1.51 V | | | | TRIM_MM | | | TRIM_MM_STATUS |
+| trimmed_threshold | 1.49 to 1.51 V | | | | 1.5037 V (3'b100) | 1.5066 V (3'b101) | 1.4984 V (3'b011) | met (2-core CI run, commit 582dbe7) |
+| trimmed_threshold_mismatch, 3 samples, tt | 1.49 to 1.51 V | | | | 1.4944, 1.4957 and 1.5064 V (3'b011, 3'b011, 3'b100) | | | met (2-core CI run, commit 582dbe7) |
 | vref_sigma, 30 samples, tt | at most 2.6 mV | 2.07 mV (block testbench) | | | 2.02 mV | | | met (make block-mismatch) |
 | comparator_offset_sigma, 30 samples, tt | at most 1.0 mV | 1.53 mV (block testbench) | | | 1.47 mV | | | missed, on the pending list with three recorded attempts (make block-mismatch) |
 
