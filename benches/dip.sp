@@ -25,9 +25,10 @@ rtrim2_low trim2 0 {trim_bit2 > 0.5 ? 1T : 1k}
 
 xdut vdd 0 trim0 trim1 trim2 rst_n eritrip
 
-* hold the divider near its true state while the operating point is solved;
-* unheld, tt with code 3'b111 landed on a false solution with vtap at 5238 V
-.ic v(xdut.vtap)={0.4*vdd} v(xdut.xdivider.trim2_top)={0.04*vdd} v(xdut.xdivider.hyst_top)={0.02*vdd}
+* hold the divider and vref near their true states while the operating point is solved;
+* unheld, tt with code 3'b111 landed on a false solution with vtap at 5238 V, and
+* ss with low resistors on one with vref at 2.87 V
+.ic v(xdut.vtap)={0.4*vdd} v(xdut.xdivider.trim2_top)={0.04*vdd} v(xdut.xdivider.hyst_top)={0.02*vdd} v(xdut.vref)=0.6
 cload rst_n 0 1p
 
 .control

@@ -92,7 +92,7 @@ The ripple testbench took 95 s at tt with reltol = 1e-4, which rejected 7017 of 
 Divider false states under mismatch
 -----------------------------------
 
-Two seeded samples of the first release ended with hyst_top and trim2_top held between -0.4 and -1 V (threshold at tt, seed 8, sample 80004, and start-up at ss_cold, seed 7, sample 70016). Both reproduce only in the HSPICE-compatible mode of the sign-off runs, and in the default mode of ngspice they ran clean. In the start-up sample the release of reset turned the hysteresis switch off, and in the next time step the node between the first two hysteresis units went to -16.8 V and then to -44 V, with 1.9 mA circulating through the switch and the 10.4 um units. No such state solves the circuit: the node sits 44 V below a grounded junction. The gate edge's kick on hyst_top started a Newton step onto the far branch of the body resistor's voltage coefficient, which the short units reach at the lowest voltage. The divider was then built of res_xhigh_po_1p41 units (W = 1.41 um, L = 121.70 um and 11.07 um), and both samples, rerun with only the divider changed, held every divider node within 11 mV of the rails. That change only moved the samples off the branch: with the grown design, the threshold run at tt, seed 7, sample 70001 put trim2_top at -1.11 V, again in the time step in which reset was released. The trigger is the nanosecond edge of rst on the hysteresis switch's gate. A 2 MOhm res_xhigh_po unit and a 50 fF MIM capacitor (RGATE, CGATE) now slow that gate to about 0.1 us, which costs nothing, because the ratio only has to follow reset within the release delay. The same sample then ran clean, and so did the 120 threshold samples of seeds 2, 3, 7 and 8. The next CI run, though, ended one of its 30 threshold samples (sample 27 of the configuration's seed) with hyst_top at -0.79 V, again as reset was released, and the crossings run found the operating point of the dip testbench at ff_hot with trim code 3'b111 (every switch on) at trim2_top = -0.74 V. Both false states lie in the short units of the segments that the switches short. Those units are now res_xhigh_po_5p73 (L = 46.43 um, the same resistance), whose voltage coefficient needs about 3.5 times the voltage to reach the far branch, and both cases then ran clean. The slowed gate stays. The last crossings run still found one false operating point, in the dip testbench at tt with trim code 3'b111 (vtap at 5238 V, trim2_top at -0.99 V, and vdd 38 mV above the source). It is the transient's initial operating point. An op analysis of the same netlist finds the true state, and so does the transient when the deck saves every node, so the solver's path decides which state it reaches. Neither .option noopiter nor a .nodeset on vtap, trim2_top and hyst_top changed the result. The dip testbench now holds those three nodes near their true levels (0.4, 0.04 and 0.02 times vdd) with .ic while the operating point is solved and releases them at the first time step, and they settle within about 1 us, well before the dip at 20 us. At tt, ss_cold and ff_hot with codes 3'b000, 3'b100 and 3'b111 every run then stayed within the rails, and assert_time moved by 0.02 us at most. After the start-up was resized (commit 61121c1), make mismatch found another false state, in the function testbench at ss_cold, sample 70011 of seed 7, at 1898 us on the slow fall near the threshold. Within one 1.2 ns time step the shorted trim2 segment swung to -445 V at its inner nodes while trim2_top went to +26 V, so 470 V lay across one 46.43 um unit, beyond the 7 V per um at which the model's resistance turns negative, and a current circulated through the segment and its switch. The sample reproduced in ngspice on its own. With vntol = 1e-7 and abstol = 1e-13 added to the function deck it ran clean, and so did all 30 samples of seed 7 at ss_cold, but that was on the design before the doubled bias core, and the option is not in the decks, because one clean set of samples does not show that it cures the fault rather than moving it. On the present design, the schematic sign-off run stopped twice in the threshold testbench with 'timestep too small' at the trim switch MSTRIM2 (ss_cold, 0 C, and sample 28 at tt), both in the second pass. The extracted runs of the same rows completed. In make mismatch on the present design (seed 7), function at ss_cold sample 70001 ended on a false state again, vtap at 2937 V at 3287 us on the final slow rise while reset was still asserted, and the other 59 function samples at ss_cold and ff_hot ran clean. The false states are numerical, and these changes make them less likely rather than impossible, so every post script still fails a run whose divider nodes leave the rails.
+Two seeded samples of the first release ended with hyst_top and trim2_top held between -0.4 and -1 V (threshold at tt, seed 8, sample 80004, and start-up at ss_cold, seed 7, sample 70016). Both reproduce only in the HSPICE-compatible mode of the sign-off runs, and in the default mode of ngspice they ran clean. In the start-up sample the release of reset turned the hysteresis switch off, and in the next time step the node between the first two hysteresis units went to -16.8 V and then to -44 V, with 1.9 mA circulating through the switch and the 10.4 um units. No such state solves the circuit: the node sits 44 V below a grounded junction. The gate edge's kick on hyst_top started a Newton step onto the far branch of the body resistor's voltage coefficient, which the short units reach at the lowest voltage. The divider was then built of res_xhigh_po_1p41 units (W = 1.41 um, L = 121.70 um and 11.07 um), and both samples, rerun with only the divider changed, held every divider node within 11 mV of the rails. That change only moved the samples off the branch: with the grown design, the threshold run at tt, seed 7, sample 70001 put trim2_top at -1.11 V, again in the time step in which reset was released. The trigger is the nanosecond edge of rst on the hysteresis switch's gate. A 2 MOhm res_xhigh_po unit and a 50 fF MIM capacitor (RGATE, CGATE) now slow that gate to about 0.1 us, which costs nothing, because the ratio only has to follow reset within the release delay. The same sample then ran clean, and so did the 120 threshold samples of seeds 2, 3, 7 and 8. The next CI run, though, ended one of its 30 threshold samples (sample 27 of the configuration's seed) with hyst_top at -0.79 V, again as reset was released, and the crossings run found the operating point of the dip testbench at ff_hot with trim code 3'b111 (every switch on) at trim2_top = -0.74 V. Both false states lie in the short units of the segments that the switches short. Those units are now res_xhigh_po_5p73 (L = 46.43 um, the same resistance), whose voltage coefficient needs about 3.5 times the voltage to reach the far branch, and both cases then ran clean. The slowed gate stays. The last crossings run still found one false operating point, in the dip testbench at tt with trim code 3'b111 (vtap at 5238 V, trim2_top at -0.99 V, and vdd 38 mV above the source). It is the transient's initial operating point. An op analysis of the same netlist finds the true state, and so does the transient when the deck saves every node, so the solver's path decides which state it reaches. Neither .option noopiter nor a .nodeset on vtap, trim2_top and hyst_top changed the result. The dip testbench now holds those three nodes near their true levels (0.4, 0.04 and 0.02 times vdd) with .ic while the operating point is solved and releases them at the first time step, and they settle within about 1 us, well before the dip at 20 us. At tt, ss_cold and ff_hot with codes 3'b000, 3'b100 and 3'b111 every run then stayed within the rails, and assert_time moved by 0.02 us at most. The next crossings run found the same testbench's operating point false at ss with low resistors, 0 C, this time inside the reference, with vref at 2.87 V and reset asserted. vref is now held at 0.6 V with the divider's nodes, and that case asserted reset in 3.47 us, while the nominal-code assert times at the three corners stayed within 0.01 us. After the start-up was resized (commit 61121c1), make mismatch found another false state, in the function testbench at ss_cold, sample 70011 of seed 7, at 1898 us on the slow fall near the threshold. Within one 1.2 ns time step the shorted trim2 segment swung to -445 V at its inner nodes while trim2_top went to +26 V, so 470 V lay across one 46.43 um unit, beyond the 7 V per um at which the model's resistance turns negative, and a current circulated through the segment and its switch. The sample reproduced in ngspice on its own. With vntol = 1e-7 and abstol = 1e-13 added to the function deck it ran clean, and so did all 30 samples of seed 7 at ss_cold, but that was on the design before the doubled bias core, and the option is not in the decks, because one clean set of samples does not show that it cures the fault rather than moving it. On the present design, the schematic sign-off run stopped twice in the threshold testbench with 'timestep too small' at the trim switch MSTRIM2 (ss_cold, 0 C, and sample 28 at tt), both in the second pass. The extracted runs of the same rows completed. In make mismatch on the present design (seed 7), function at ss_cold sample 70001 ended on a false state again, vtap at 2937 V at 3287 us on the final slow rise while reset was still asserted, and the other 59 function samples at ss_cold and ff_hot ran clean. The false states are numerical, and these changes make them less likely rather than impossible, so every post script still fails a run whose divider nodes leave the rails.
 
 Tap slowed by the wider divider
 -------------------------------
