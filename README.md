@@ -120,7 +120,7 @@ The false state is listed here as a miss of this run (`signoff sim signoff/eritr
 
 ## Crossings
 
-`make crossings` runs the threshold, dip and startup testbenches at the crossings of the corners (slow and hot, fast and cold, fast and hot at 1.62 V, sf, fs, and the passives against the transistors), the threshold and dip testbenches at trim codes 3'b000 and 3'b111 at tt, ss_cold and ff_hot, and the threshold at all eight codes at tt. It writes `doc/crossings.rst`, failures included. Its last run, on commit c65c8eb (the design of the results table), met every limit but one: the dip testbench at ss with low resistors (ss, 1.62 V, 0 C) stopped on a false operating point with vref at 2.87 V. The dip testbench now also holds vref at 0.6 V while it solves its operating point (commit after c65c8eb), and that case then asserted reset in 3.47 us (`signoff sim crossings/eritrip_crossings.toml dip --corner ss_res_low`), while the assert times at tt, ss_cold and ff_hot with codes 3'b000, 3'b100 and 3'b111 moved by 0.01 us at most. The crossings report itself was not regenerated after that change. The slowest assertion in the report was 7.72 us, at ss_cold with code 3'b000. The eight codes step by 14.6 to 18.0 mV and span 113.9 mV (+/-57.0 mV) at tt, against steps of about 16 mV and a span of +/-56 mV.
+`make crossings` runs the threshold, dip and startup testbenches at the crossings of the corners (slow and hot, fast and cold, fast and hot at 1.62 V, sf, fs, and the passives against the transistors), the threshold and dip testbenches at trim codes 3'b000 and 3'b111 at tt, ss_cold and ff_hot, and the threshold at all eight codes at tt. It writes `doc/crossings.rst`, failures included. Its last run, started on commit df13453 (the design of the results table), met every limit but one: the dip testbench at ss with low resistors (ss, 1.62 V, 0 C) stopped on a false operating point with vref at 2.87 V. The dip testbench now also holds vref at 0.6 V while it solves its operating point (commit 61c7b45), and that case then asserted reset in 3.47 us (`signoff sim crossings/eritrip_crossings.toml dip --corner ss_res_low`), while the assert times at tt, ss_cold and ff_hot with codes 3'b000, 3'b100 and 3'b111 moved by 0.01 us at most. The crossings report itself was not regenerated after that change. The slowest assertion in the report was 7.72 us, at ss_cold with code 3'b000. The eight codes step by 14.6 to 18.0 mV and span 113.9 mV (+/-57.0 mV) at tt, against steps of about 16 mV and a span of +/-56 mV.
 
 ## Layout of the repository
 
