@@ -113,9 +113,13 @@ From the model bench at each corner, commit 8016cdf (figures in mV unless a unit
      - 1.06
      - 0.93
      - 1.16
+   * - ripple at the input, transistors (ripple testbench, input_ripple), mVpp
+     - 1.36
+     - 1.65
+     - 2.08
    * - false trips a year at 1.70 V with 100 mVpp at 10 MHz
      - 0
      - 0
      - 0
 
-At 1.70 V the margin at the input is about 78 mV, some 500 times the noise, so the rate underflows to zero. The ripple bench on the whole monitor checks the same case on transistors (ripple_immunity, rst_min at least 1.65 V at every corner). The datasheet plots the chance of a false trip within a year against ripple amplitude at 1.55 V.
+The transistor row comes from the ripple testbench in the sign-off run of the 2-core CI job (commit 582dbe7), which prints the peak-to-peak of vtap - vref over the 10 MHz ripple, less its slow drift. The model's ripple at the inputs is 0.56 to 0.78 times that figure. The model takes its transfer functions at 1.50 V from small-signal runs, while the testbench rides on 1.70 V and includes the comparator's kickback on both inputs, and the difference has not been traced further. At 1.70 V the margin at the input is about 78 mV, some 40 times either ripple figure and some 500 times the noise, so the rate underflows to zero with either. The ripple bench on the whole monitor checks the same case on transistors (ripple_immunity, rst_min at least 1.65 V at every corner). The datasheet plots the chance of a false trip within a year against ripple amplitude at 1.55 V.

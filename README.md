@@ -175,18 +175,20 @@ The halving check of the threshold testbench's slow rate runs outside CI with `m
 
 ## Run times
 
-Each deck's wall time in the 8-core CI run, taken from its run folder, with up to 8 runs at once (post script included):
+Each run's wall time in the 2-core CI run (commit 582dbe7), from its run folder, with two runs at once (post script included):
 
-| Testbench | Condition | Time |
+| Testbench | Runs | Time |
 |---|---|---|
-| threshold | each corner and temperature | 50 to 59 s |
-| threshold | each of the 30 mismatch samples at tt | 49 s on average, 54 s at most |
-| quiescent | tt | 13 s |
-| dip | each corner | 18 to 23 s |
-| por | 20 us and 1 ms ramps | 15 to 16 s and 22 to 24 s |
-| por_stall | each run | 16 to 19 s |
-| ripple | each corner | 45 to 70 s |
-| function | each corner | 55 to 58 s |
-| startup | 20 us and 1 ms ramps | 18 to 19 s and 28 to 32 s |
+| threshold | 9 corner and temperature runs, 30 mismatch samples at tt | 69 to 97 s, and 64 to 108 s |
+| quiescent | 1 | 22 s |
+| dip | 3 | 22 to 28 s |
+| por | 6 | 24 to 35 s |
+| por_stall | 4 | 22 to 26 s |
+| ripple | 3 | 60 to 94 s |
+| function | 3 | 96 to 103 s |
+| startup | 6 | 35 to 44 s |
+| porting | 2 | 21 to 22 s |
+| model | 3 | 124 to 133 s |
+| trim | 3 corners and 3 mismatch samples at tt | 140 to 232 s |
 
-The run count, not the deck times, is what the plan budgets. The whole CI run (`.ci/run` on a clean clone, with an empty HOME) took 427 s on this project's 8-core machine (commit a02e9f5), and 1536 s pinned to 2 cores with taskset (commit 19eba34, the same design), against the 30 minutes that CI aims at on 8 cores.
+The run count, not the deck times, is what the plan budgets. The whole CI run (`.ci/run` on a clean clone, with an empty HOME) took CI8_TIME on this project's 8-core machine (commit CI8_COMMIT), against the 30 minutes that CI aims at on 8 cores. Pinned to 2 cores with taskset, it took 3467 s (57.8 minutes, commit 582dbe7, rc 0, SIGNOFF PASS for all three configurations), against CI's hard limit of 120 minutes. That commit was one before the two block mismatch rows (60 short runs of the reference and comparator testbenches) were added, and the other six cores of the machine were busy with other runs during it.
