@@ -62,6 +62,10 @@ The function testbench also prints the reset timing. On the extracted core at tt
 
 The drawn cells' own configurations end in SIGNOFF PASS in the same runs: eritrip_comparator (5,987 um2, decision after a 20 mV step at most 5 us) and eritrip_biasref (79,228 um2, vref from 0.57 to 0.63 V), each with zero DRC errors in KLayout and Magic and an LVS match.
 
+### Release run
+
+`signoff run signoff/eritrip.toml --release` was run once outside CI, started on commit c65c8eb (the design of the results table), on 6 of the machine's 8 cores, in 25.7 minutes. Its verdict is SIGNOFF FAIL: the release bars allow nothing open, and comparator_offset_sigma (1.47 mV against the threshold budget's 1.0 mV) stands on the pending list. The other 22 rows of the whole monitor were met, and all three planted faults were caught.
+
 ## Set-up
 
 You need ngspice, xschem, Magic, netgen, KLayout, the sky130A PDK under `$PDK_ROOT` and the `signoff` command on the machine. On a fresh machine these two commands do all the set-up:
