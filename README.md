@@ -158,6 +158,8 @@ The false state is listed here as a miss of this run (`signoff sim signoff/eritr
 | function | power-up, 1.35 V dip and recovery, slow fall to 1.0 V held for 300 us, slow rise | errors (wrong states at 17 check times, and any rst_n above 0.1 V from 10 us after the supply falls below 1.45 V until it returns above 1.47 V), vref_margin, and the reset timing | function_typical, function |
 | startup | eritrip_biasref with ammeters in vddb and in its two start-up ports, loaded by the comparator, delay and divider cells, ramp from 0 V in {ramp_time} | ibias_ratio, the bias core's current 50 us after the ramp over its value 1 ms later, each averaged over 5 us, and 0 below 5 nA settled; isu_settled, the start-up branch's current 1 ms after the ramp | bias_startup, startup_off |
 | porting | the comparator biased from eritrip_biasref at ss, 0 C, with inputs through 1 MOhm, at vdd = 1.45 V and 1.0 V | the porting note's figures, each beside its equation's value | porting_cm_headroom, porting_swing, porting_slew_time, porting_reset_hold |
+| reference_mismatch | eritrip_biasref with a comparator gate on vref, 20 us ramp from 0 V, vref after 400 us; 30 seeded samples at tt | vref | vref_sigma |
+| comparator_offset | eritrip_comparator biased by two vbp units at 20 nA, inn at 0.6 V, inp ramped across it at 40 V/s; 30 seeded samples at tt | offset | comparator_offset_sigma |
 | model | command bench (`benches/model.py`): block runs of the reference, the divider and the comparator at the corner (decks in `benches/model/`), then the threshold testbench on the whole monitor | vth_error, the model's thresholds, parameters, spread, noise and false-trip figures (`doc/model.rst`) | model_agreement |
 | trim | command bench (`benches/trim_search.py`): the threshold testbench at 3'b100 and 3'b101, the code chosen from the measured step, and the threshold testbench again at that code (`doc/trim.rst`) | vth_nominal, step, code, vth_trimmed, error | trimmed_threshold, trimmed_threshold_mismatch |
 
