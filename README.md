@@ -26,7 +26,7 @@ The datasheet is `doc/datasheet.md` (made by `make datasheet` from the committed
 
 ## Results
 
-The extracted figures come from `signoff run signoff/eritrip.toml` on commit 414ce67, in which the comparator and eritrip_biasref are simulated from their extracted layouts and the divider and the delay from their schematics. The schematic figures come from `signoff sim signoff/eritrip.toml BENCHES --schematic` on commit 13ad0f4, the same design, with every cell from its schematic. Later commits add the model, the trim search and the block mismatch testbenches and change no circuit, and the rows that they judge are given from the 2-core CI run of commit 582dbe7 and from `make block-mismatch`, each named in the table. Threshold figures cover 0, 27 and 70 C at each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
+The extracted figures come from `signoff run signoff/eritrip.toml` on commit 414ce67, in which the comparator and eritrip_biasref are simulated from their extracted layouts and the divider and the delay from their schematics. The schematic figures come from `signoff sim signoff/eritrip.toml BENCHES --schematic` on commit 13ad0f4, the same design, with every cell from its schematic. Later commits add the model, the trim search and the block mismatch testbenches and change no circuit, and the rows that they judge are given from the 2-core CI run of commit 582dbe7 and from `make block-mismatch`, each named in the table. The final 8-core CI run of commit 85c6771 (clean clone, empty HOME) gave the same extracted figures, with the assert times within 0.002 us after the dip testbench's operating-point change, and the same model, trim and block sigma figures. Threshold figures cover 0, 27 and 70 C at each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
 
 | Row | Limit | Schematic tt | Schematic ss_cold | Schematic ff_hot | Extracted tt | Extracted ss_cold | Extracted ff_hot | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -197,4 +197,4 @@ Each run's wall time in the 2-core CI run (commit 582dbe7), from its run folder,
 | model | 3 | 124 to 133 s |
 | trim | 3 corners and 3 mismatch samples at tt | 140 to 232 s |
 
-The run count, not the deck times, is what the plan budgets. The whole CI run (`.ci/run` on a clean clone, with an empty HOME) took CI8_TIME on this project's 8-core machine (commit CI8_COMMIT), against the 30 minutes that CI aims at on 8 cores. Pinned to 2 cores with taskset, it took 3467 s (57.8 minutes, commit 582dbe7, rc 0, SIGNOFF PASS for all three configurations), against CI's hard limit of 120 minutes. That commit was one before the two block mismatch rows (60 short runs of the reference and comparator testbenches) were added, and the other six cores of the machine were busy with other runs during it.
+The run count, not the deck times, is what the plan budgets. The whole CI run (`.ci/run` on a clean clone, with an empty HOME) took 1124 s (18.7 minutes) on this project's 8-core machine (commit 85c6771, rc 0, SIGNOFF OPEN for eritrip with comparator_offset_sigma pending, SIGNOFF PASS for both drawn cells, all three faults caught), against the 30 minutes that CI aims at on 8 cores. Pinned to 2 cores with taskset, it took 3467 s (57.8 minutes, commit 582dbe7, rc 0, SIGNOFF PASS for all three configurations), against CI's hard limit of 120 minutes. That commit was one before the two block mismatch rows (60 short runs of the reference and comparator testbenches) were added, and the other six cores of the machine were busy with other runs during it.
