@@ -49,7 +49,7 @@ First review
      - minor
      - The threshold bench's ramp error grows as the square root of the rate, and a uniform ramp slow enough for 1 mV costs 35 ms of transient a run.
      - Two-pass threshold deck: fast ramps at 2 V/ms locate each edge, then a 30 mV window is crossed at 0.05 V/ms, measured on good.
-     - The threshold testbench at the rate and at half the rate (make rate-check). On the extracted core (commit 61121c1, before the doubled bias core) it moved vth_fall by 0.74 to 0.94 mV and vth_rise by 0.74 to 0.77 mV at ss_cold, 0 to 70 C. Met there, and not rerun on the doubled core. The slow windows are now 55 mV wide, because the extracted comparator lags the fast pass by up to 45 mV (design notes).
+     - The threshold testbench at the rate and at half the rate (make rate-check). On the extracted core of the final design (commit cadad1a) it moved vth_fall by 0.53 to 0.57 mV and vth_rise by 0.66 to 0.68 mV at ss_cold, 0 to 70 C. Met. The slow windows are now 55 mV wide, because the extracted comparator lags the fast pass by up to 45 mV (design notes).
    * - R8
      - minor
      - The CPU budget did not add up.
@@ -115,7 +115,7 @@ Review of the first release
      - binding
      - threshold_sigma read 10.22 mV at the configuration's seed and 8.0 to 10.9 mV over four seeds, so the design sat on its limit. The comparator's offset came mostly from its NMOS mirror at W = 1.2 um, L = 8 um, and vref gave 3.1 mV at the tap.
      - M3 M4 grown to W = 2.85 um, L = 19 um at the same W/L. The PTAT core, its mirror and the copies doubled in width with the core current doubled at the same density, and then the bias core doubled again at the same densities, with Rb as two parallel strings, for the reference's budget (design notes). The divider on 1.41 um main units with 5.73 um segment units.
-     - Block mismatch runs (make block-mismatch, 30 seeds at tt, drawn cells extracted): vref 2.02 mV at the tap against its budget of 2.6 mV (met, row vref_sigma), comparator offset 1.47 mV against 1.0 mV (missed, row comparator_offset_sigma, pending with three recorded attempts), divider ratio relative 8.7e-4, 1.30 mV at vdd against 1.5 mV (met). threshold_sigma: 5.40 mV at the configuration's seed (extracted, met), 5.64 mV on the schematic over 29 samples, and 5.62 mV at seed 2 outside CI. Seeds 3, 7 and 8 were last run on an earlier state (9.40, 8.08 and 9.18 mV) and not rerun on this design.
+     - Block mismatch runs (make block-mismatch, 30 seeds at tt, drawn cells extracted): vref 2.02 mV at the tap against its budget of 2.6 mV (met, row vref_sigma), comparator offset 1.47 mV against 1.0 mV (missed, row comparator_offset_sigma, pending with three recorded attempts), divider ratio relative 8.7e-4, 1.30 mV at vdd against 1.5 mV (met). threshold_sigma: 5.40 mV at the configuration's seed (extracted, met), 5.64 mV on the schematic over 29 samples, and outside CI 5.62, 6.91 and 4.86 mV at seeds 2, 3 and 7, and 7.21 mV over 29 samples at seed 8. Seed 8's sample 80013 gave no figure, because good did not fall on the first pass's fast ramp to 1.27 V. It is open and not investigated.
    * - T2
      - serious
      - bias_startup read 1.095 at tt on the 20 us ramp, and 30 mismatch samples at ss_cold reached 1.1004, over the locked 1.1.
@@ -173,4 +173,4 @@ Review of the plan for releases 0.2 and 0.3
      - serious
      - The kit's MIM generator stops at 2 um by 2 um, so a generated Miller capacitor would triple Cc.
      - Cc is drawn as a plain capm box of 1 um by 1 um with its via.
-     - LVS of the comparator matches (its own configuration, SIGNOFF PASS in the CI run). The rate check on the extracted core (make rate-check, on commit 61121c1, before the doubled bias core) moved vth_fall by at most 0.94 mV and vth_rise by at most 0.77 mV at ss_cold. It has not been rerun on the doubled core.
+     - LVS of the comparator matches (its own configuration, SIGNOFF PASS in the CI run). The rate check on the extracted core of the final design (make rate-check, commit cadad1a) moved vth_fall by at most 0.57 mV and vth_rise by at most 0.68 mV at ss_cold.

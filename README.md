@@ -110,7 +110,7 @@ The block mismatch runs (`make block-mismatch`, 30 fixed seeds at tt) give each 
 | divider ratio | relative 8.7e-4 | 1.30 mV | 1.5 mV, met |
 | root sum of squares | | 6.4 mV | about 7 mV |
 
-On the whole monitor, threshold_sigma reads 5.40 mV at the configuration's seed (extracted, commit 414ce67) and 5.64 mV on the schematic over 29 samples, against at most 10 mV. Outside CI, seed 2 gave 5.62 mV on the same design (`signoff sim signoff/eritrip.toml threshold --corner tt --samples 30 --seed 2`). Seeds 3, 7 and 8 were not rerun on this design, and their last run, with `make threshold-seeds` on a state before the doubled bias core and the 5.73 um divider segments, gave 9.40, 8.08 and 9.18 mV (7.48 mV at seed 2). An estimate from 30 samples scatters by about 13 % (one sigma) around the true value.
+On the whole monitor, threshold_sigma reads 5.40 mV at the configuration's seed (extracted, commit 414ce67) and 5.64 mV on the schematic over 29 samples, against at most 10 mV. Outside CI, on the same design (`signoff sim signoff/eritrip.toml threshold --corner tt --samples 30 --seed N`), seeds 2, 3 and 7 gave 5.62, 6.91 and 4.86 mV. Seed 8 gave 7.21 mV over 29 samples. Its sample 80013 gave no figure, because good did not fall during the first pass's fast ramp down to 1.27 V, so the deck had no edge to place its slow window on. That sample has not been investigated, and it is listed here as a miss. An estimate from 30 samples scatters by about 13 % (one sigma) around the true value.
 
 `make mismatch` runs the startup (20 us ramp) and function testbenches with 30 seeded samples (seed 7) at ss_cold and ff_hot, on the extracted core:
 
@@ -169,7 +169,7 @@ Each testbench drives the supply through 10 Ohm, drives the trim pins through 1 
 
 The decks set trtol = 1, gear integration and reltol = 1e-4 (the ripple deck keeps the default reltol). With the defaults, the divider's res_xhigh_po model can jump to a false solution at hundreds of volts during the start-up kick (see the design notes). The power-up decks start from all nodes at 0 V.
 
-The halving check of the threshold testbench's slow rate runs outside CI with `make rate-check` (ss_cold at 0, 27 and 70 C, at 0.05 and 0.025 V/ms). On the extracted core (commit 61121c1, before the doubled bias core, signoff sim with --samples 0 at ss_cold), halving the rate moved vth_fall by 0.94, 0.83 and 0.74 mV and vth_rise by -0.77, -0.75 and -0.74 mV at 0, 27 and 70 C, all under 1 mV. It has not been rerun on the doubled core.
+The halving check of the threshold testbench's slow rate runs outside CI with `make rate-check` (ss_cold at 0, 27 and 70 C, at 0.05 and 0.025 V/ms). On the extracted core of the final design (commit cadad1a, the same commands as the target with -j 2), halving the rate moved vth_fall by 0.57, 0.56 and 0.53 mV and vth_rise by -0.68, -0.66 and -0.66 mV at 0, 27 and 70 C, all under 1 mV.
 
 ## Planted faults
 
