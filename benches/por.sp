@@ -6,10 +6,22 @@
 .option trtol=1 method=gear reltol=1e-4
 
 .param ramp_time=20u
-.param t_end={ramp_time+800u}
 
-* ramp from 0 V through 10 Ohm
-vsupply supply 0 pwl(0 0 {ramp_time} {vdd} {t_end} {vdd})
+* supply loss after the release, none while drop_hold is 0
+.param drop_level=0
+.param drop_hold=0
+.param drop_start=800u
+.param t_end={drop_hold > 0 ? drop_start+drop_hold+821u : ramp_time+800u}
+
+* Place the loss past the stop time when there is none, so that the run keeps
+* the plain ramp and its breakpoints. The held span is at least 1 us only to
+* keep the source's times rising.
+.param fall_time={drop_hold > 0 ? drop_start : t_end+1u}
+.param held_time={max(drop_hold, 1u)}
+
+* ramp from 0 V, 1 us fall to drop_level, hold, 20 us ramp back, through 10 Ohm
+vsupply supply 0 pwl(0 0 {ramp_time} {vdd} {fall_time} {vdd} {fall_time+1u} {drop_level}
++ {fall_time+1u+held_time} {drop_level} {fall_time+21u+held_time} {vdd})
 rsupply supply vdd 10
 
 * nominal trim code 3'b100

@@ -13,7 +13,7 @@ rsupply supply vdd 10
 bthermal thermal 0 v=8.617333e-5*(temper+273.15)
 
 * real bias cell, vref loaded as by a comparator input
-xbias vdd vdd 0 vbp ready vref vdd 0 eritrip_biasref
+xbias vdd vdd 0 vbp ready vref vdd 0 0 eritrip_biasref
 cvref vref 0 0.2p
 
 * comparator on its own ammeter

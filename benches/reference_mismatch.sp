@@ -5,7 +5,7 @@ vsup sup 0 pwl(0 0 20u {vdd})
 rsup sup vdd 10
 
 * cells under test, comparator gate on vref
-xcore vdd vdd 0 vbp ready vref vdd 0 eritrip_biasref
+xcore vdd vdd 0 vbp ready vref vdd 0 0 eritrip_biasref
 cin vref 0 0.2p
 
 * one unit copy into a diode through an ammeter

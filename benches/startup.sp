@@ -18,9 +18,9 @@ rsupply supply vdd 10
 vbias vdd vdd_bias 0
 vstart_source vdd start_source 0
 vstart_sink start_sink 0 0
-xbiasref vdd vdd_bias 0 vbp ready vref start_source start_sink eritrip_biasref
+xbiasref vdd vdd_bias 0 vbp ready vref start_source start_sink clear eritrip_biasref
 xcomparator vdd 0 vbp vtap vref good bad eritrip_comparator
-xdelay vdd 0 vbp good bad ready rst_n rst eritrip_delay
+xdelay vdd 0 vbp good bad ready rst_n rst clear eritrip_delay
 xdivider vdd 0 0 0 vdd rst vtap eritrip_divider
 cload rst_n 0 1p
 

@@ -130,3 +130,53 @@ Reference mismatch over its budget
 ----------------------------------
 
 After the first resize the reference's sigma was 2.79 mV at the tap over 30 seeds (make block-mismatch), against its budget of 2.6 mV. Shifting the threshold of one device group at a time by the kit's mismatch coefficient (and each resistor group by its own) on the schematic showed where it came from: 2.66 mV from the vbp diode MPD, 1.12 mV from I2, 0.79 mV from MPM, 0.75 mV from Rb, 0.45 mV from MN0, 0.43 mV from R2, 0.33 mV from the K array and 0.27 mV from I1 (3.18 mV summed in quadrature). The diode dominates because I1, I2 and MPM all match against it, and vref moves 8.3 V per volt of its threshold. The core now runs at twice its current with every device at the same current density: MPD and MPM are four 3 by 3 groups each, MN0 two groups, the K array 32 units, Rb two parallel strings of six units, and the cascodes MPC and MNC twice as wide. vbp and vbn, and so the start-up's copies, keep their levels, and I1, I2, R1 and R2 are unchanged. The reference's sigma is 2.07 mV over the same 30 seeds (a netlist of the same circuit with its devices in another order gave 2.42 mV, which shows the uncertainty of 30 samples). On the extracted core bias_startup reads 1.040, 1.030 and 1.031 at tt, ss_cold and ff_hot, the bias cell draws 186 nA at tt (99.5 nA before), iq is 0.847 uA, and the threshold sigma is 5.40 mV at the configuration's seed. vref keeps its temperature behaviour (0.6014, 0.6029 and 0.6028 V at 0, 27 and 70 C) and its supply rejection. The larger bias also speeds the comparator: assert_time at ss_cold with code 3'b000 fell from 9.03 to 7.71 us.
+
+Short supply loss without reset (V3)
+------------------------------------
+
+With the monitor powered and released, the supply was dropped in 1 us to 0 V or 0.3 V, held for 2 or 20 us and ramped back in 20 us. At tt, after 20 us at 0.3 V, rst_n followed vdd all the way up to 1.8 V, and at ss_cold every such drop released reset early. The 1 us fall is faster than the comparator's decision, so good never fell, and good, ready and the Schmitt trigger's output simply followed vdd down. No node was discharged. The ramp fell only from 1.41 to 0.52 V, clamped by junctions to vdd, and the ready flag's det node kept its charge, so kick stayed low, the start-up branch did not fire again and ready read high at once on the return, before the bias was established. On the return vtap (0.38 V) stood above the unsettled vref (0.31 V) at vdd = 1.0 V, so rst_n rose with vdd. A comparator powered from the falling supply cannot catch such a collapse.
+
+The delay cell now contains a collapse detector that needs no bias. The memory node mem (a 0.3 pF MIM capacitor, CMEM) is charged from vdd through the diode-connected MPMEM, whose n-well is on mem, so that mem keeps the supply's recent level when vdd collapses. An n-well on vdd would clamp mem one junction drop above vdd. The fire stage, MPFIRE (source and n-well on mem, gate on vdd) against the long MNFIRE (gate on vdd), drives clear towards mem once vdd has fallen to about half of mem, and holds clear at vss while vdd is up. clear drives MNCLR, which empties the ramp, and MNCLD in the bias cell, which empties det. On the return det is low, so kick is high, ready stays low and holds the delay and rst_n, and the start-up branch fires again as at a first power-up. The release delay then runs in full from an empty ramp. Once settled, mem sits within a few millivolts of vdd and MPFIRE's gate is at its source, so the detector draws no current. At a first power-up mem starts at 0 V and clear never rises.
+
+The static trip (clear above half of mem, with mem at its settled level) lies at vdd = 0.80 V at tt, 0.64 V at ss_cold and 1.00 V at ff_hot. After a step from 1.98 to 1.35 V, clear stays at 1.1 mV at ff_hot. The figures below come from the por testbench (`signoff sim signoff/eritrip.toml por --corner tt,ss_cold,ff_hot`), with the bias cell and the comparator extracted and the delay and the divider as schematics. The release time is counted from the supply's return through 1.60 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loss
+     - recycle_peak, tt
+     - ss_cold
+     - ff_hot
+     - Release after the return, tt
+     - ss_cold
+     - ff_hot
+   * - 0 V, 2 us
+     - 0.36 uV
+     - 0.39 uV
+     - 0.35 uV
+     - 290 us
+     - 495 us
+     - 156 us
+   * - 0 V, 20 us
+     - 0.36 uV
+     - 0.39 uV
+     - 0.35 uV
+     - 294 us
+     - 485 us
+     - 160 us
+   * - 0.3 V, 2 us
+     - 0.30 uV
+     - 0.31 uV
+     - 0.31 uV
+     - 291 us
+     - 494 us
+     - 152 us
+   * - 0.3 V, 20 us
+     - 0.30 uV
+     - 0.31 uV
+     - 0.31 uV
+     - 289 us
+     - 493 us
+     - 150 us
+
+Three further losses were run once at the three corners on copies of the testbench, and each held reset low from vdd = 1.0 V on the return until 100 us past the return (0.4 uV at most) and released after a full delay. A loss of 200 us at 0 V released after 294, 411 and 160 us at tt, ss_cold and ff_hot, with mem still at 1.17 V at the end of the loss at tt. A loss to 0.6 V does not fire the detector, because mem sags to about 1.5 V during the fall, as MPFIRE starts to conduct against MNFIRE and into clear's wiring, and the trip follows mem down. The comparator still asserts at 0.6 V, though, and reset was released after 265, 458 and 138 us (20 us held) and 264, 442 and 137 us (2 us held), close to the delays after the 1.35 V dip. A loss 50 us after good's last rise at power-up, in the middle of the release delay, released after 289 to 294 us at tt, 485 to 495 us at ss_cold and 150 to 160 us at ff_hot for the four drops of the row. por_hold, bias_startup, startup_off and function read as before (0.39 uV at most, 1.030 to 1.040 on the 20 us ramp, 0.045 nA at most, 0 errors at tt and ss_cold), and eritrip_biasref with MNCLD and its clear port passes its own DRC, LVS and reference row (79,684 um2).

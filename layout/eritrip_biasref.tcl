@@ -155,6 +155,7 @@ set pmos_misc {
 set nmos_misc {
     {MNC sky130_fd_pr__nfet_01v8_lvt 5 0.5 32 {kd vbp} vbn}
     {MNS1 sky130_fd_pr__nfet_01v8 4 8 1 {ssrc det} vbn}
+    {MNCLD sky130_fd_pr__nfet_01v8 0.42 0.5 1 {vss det} clear}
     {MNL sky130_fd_pr__nfet_01v8 3 8 1 {vss lag} vbn}
     {MNI1 sky130_fd_pr__nfet_01v8 0.42 1 1 {vss lagb} lag}
     {MNA2 sky130_fd_pr__nfet_01v8 0.42 1 1 {vss nand} lagb}
@@ -605,7 +606,7 @@ set left_bottom [expr {$base_y - 0.5}]
 # set out the routing channel, one m3 trunk for each net
 puts "routing"
 set right_edge [expr {max($pm_right, $nm_right, $p_right_tap + 1.0, $right + 1.0)}]
-set trunk_nets {vdd vddb vss vbp vbg vbn md kd nsrc c1 c2 emit vref det ssrc lag lagb kick nand ready start_source start_sink}
+set trunk_nets {vdd vddb vss vbp vbg vbn md kd nsrc c1 c2 emit vref det ssrc lag lagb kick nand ready start_source start_sink clear}
 set channel_x [expr {$right_edge + 2.0}]
 set trunk_x [dict create]
 set index 0
@@ -728,7 +729,7 @@ foreach entry $right_leads {
     via2 $tx $y
     dict lappend span $net $y
 }
-set ports {vdd vddb vss vbp ready vref start_source start_sink}
+set ports {vdd vddb vss vbp ready vref start_source start_sink clear}
 set label_y [expr {[dict get $top_y vss] + 2.0}]
 dict for {net ys} $span {
     set tx [dict get $trunk_x $net]

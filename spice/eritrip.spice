@@ -4,10 +4,11 @@
 
 * blocks
 * bias core and reference in one cell, its core supply and start-up
-* ports joined here
-xbiasref vdd vdd vss vbp ready vref vdd vss eritrip_biasref
+* ports joined here, and clear from the delay's collapse detector, which
+* empties the ready flag
+xbiasref vdd vdd vss vbp ready vref vdd vss clear eritrip_biasref
 xcomparator vdd vss vbp vtap vref good bad eritrip_comparator
-xdelay vdd vss vbp good bad ready rst_n rst eritrip_delay
+xdelay vdd vss vbp good bad ready rst_n rst clear eritrip_delay
 
 * rst selects the rising ratio whenever reset is asserted, so a supply that
 * stops between the two thresholds at power-up keeps reset asserted
@@ -21,5 +22,6 @@ cwire_good good vss 5f
 cwire_bad bad vss 5f
 cwire_ready ready vss 5f
 cwire_rst rst vss 10f
+cwire_clear clear vss 10f
 
 .ends eritrip

@@ -105,6 +105,35 @@ def test_por_held_run_counts_to_the_end():
     assert figures["rst_peak"] > 1.9
 
 
+def test_por_without_loss_gives_no_recycle_figures():
+    figures = por.measure(load("por_glitch_low_first.dat", por))
+    assert set(figures) == {"rst_peak"}
+
+
+def test_por_recycle_known_peak_and_release():
+    figures = por.measure(load("por_recycle_known.dat", por))
+    assert figures["rst_peak"] < 0.01
+    assert figures["recycle_peak"] == pytest.approx(0.08, abs=0.002)
+    assert figures["recycle_release"] == pytest.approx(250.0, abs=0.5)
+
+
+def test_por_recycle_needs_release_before_loss():
+    with pytest.raises(MeasurementError, match="not released before the supply loss"):
+        por.measure(load("por_recycle_never_released.dat", por))
+
+
+def test_por_recycle_needs_the_whole_window():
+    with pytest.raises(MeasurementError, match="run ends before"):
+        por.measure(load("por_recycle_short.dat", por))
+
+
+def test_por_command_fails_on_garbled_file():
+    result = subprocess.run([sys.executable, "-m", "measure", "por", str(CASES / "garbled.dat")],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "=" not in result.stdout
+
+
 # ripple
 
 @pytest.mark.parametrize("name", ["ripple_deep_first.dat", "ripple_deep_last.dat"])

@@ -12,6 +12,7 @@ C {devices/ipin.sym} -400 -180 0 0 {name=p5 lab=bad}
 C {devices/ipin.sym} -400 -150 0 0 {name=p6 lab=ready}
 C {devices/opin.sym} -400 -120 0 0 {name=p7 lab=rst_n}
 C {devices/opin.sym} -400 -90 0 0 {name=p8 lab=rst}
+C {devices/opin.sym} -400 -60 0 0 {name=p9 lab=clear}
 T {ramp charge and discharge} -40 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPC1
 L=8
@@ -951,3 +952,96 @@ value=2f}
 C {devices/lab_pin.sym} 3300 770 0 0 {name=l179 lab=low}
 C {devices/lab_pin.sym} 3300 830 0 0 {name=l180 lab=vss}
 T {wire-load estimate} 3340 790 0 0 0.2 0.2 {}
+T {supply collapse detector} 1760 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 900 0 0 {name=MPMEM
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 930 0 0 {name=l181 lab=mem}
+C {devices/lab_pin.sym} 1780 900 0 0 {name=l182 lab=mem}
+C {devices/lab_pin.sym} 1820 870 0 0 {name=l183 lab=vdd}
+C {devices/lab_pin.sym} 1820 900 0 0 {name=l184 lab=mem}
+T {W=1 L=0.5 lvt diode, n-well on mem so that mem keeps its charge when vdd collapses} 1840 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1050 0 0 {name=CMEM model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 1020 0 0 {name=l185 lab=mem}
+C {devices/lab_pin.sym} 1800 1080 0 0 {name=l186 lab=vss}
+T {W=L=12, 0.3 pF, keeps the supply's recent level and lifts clear and its 0.1 pF of wiring} 1840 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1200 0 0 {name=MPFIRE
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 1230 0 0 {name=l187 lab=clear}
+C {devices/lab_pin.sym} 1780 1200 0 0 {name=l188 lab=vdd}
+C {devices/lab_pin.sym} 1820 1170 0 0 {name=l189 lab=mem}
+C {devices/lab_pin.sym} 1820 1200 0 0 {name=l190 lab=mem}
+T {W=2 L=0.5, conducts once vdd is about half of mem} 1840 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1300 0 0 {name=MNFIRE
+L=4
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 1270 0 0 {name=l191 lab=clear}
+C {devices/lab_pin.sym} 1780 1300 0 0 {name=l192 lab=vdd}
+C {devices/lab_pin.sym} 1820 1330 0 0 {name=l193 lab=vss}
+C {devices/lab_pin.sym} 1820 1300 0 0 {name=l194 lab=vss}
+T {W=0.42 L=4, holds clear at vss while vdd is up, weak enough to lose below 0.7 V} 1840 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1400 0 0 {name=MNCLR
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 1370 0 0 {name=l195 lab=ramp}
+C {devices/lab_pin.sym} 1780 1400 0 0 {name=l196 lab=clear}
+C {devices/lab_pin.sym} 1820 1430 0 0 {name=l197 lab=vss}
+C {devices/lab_pin.sym} 1820 1400 0 0 {name=l198 lab=vss}
+T {W=0.42 L=0.5, empties the ramp on clear, its leakage far below the charge current} 1840 1390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3300 900 0 0 {name=CW22
+m=1
+value=2f}
+C {devices/lab_pin.sym} 3300 870 0 0 {name=l199 lab=mem}
+C {devices/lab_pin.sym} 3300 930 0 0 {name=l200 lab=vss}
+T {wire-load estimate} 3340 890 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3300 1000 0 0 {name=CW23
+m=1
+value=2f}
+C {devices/lab_pin.sym} 3300 970 0 0 {name=l201 lab=clear}
+C {devices/lab_pin.sym} 3300 1030 0 0 {name=l202 lab=vss}
+T {wire-load estimate} 3340 990 0 0 0.2 0.2 {}

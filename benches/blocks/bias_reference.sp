@@ -10,7 +10,7 @@ rsup sup vdd 10
 vbias vdd vddb 0
 
 * cells under test
-xcore vdd vddb 0 vbp ready vref vddb 0 eritrip_biasref
+xcore vdd vddb 0 vbp ready vref vddb 0 0 eritrip_biasref
 
 * extra vbp load of 20 units, drains into a diode through an ammeter
 xl1 dl vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

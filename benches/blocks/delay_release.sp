@@ -24,7 +24,7 @@ rgood good_src good 10k
 rbad bad_src bad 10k
 rready ready_src ready 10k
 
-xdelay vdd_delay 0 vbp good bad ready rst_n rst eritrip_delay
+xdelay vdd_delay 0 vbp good bad ready rst_n rst clear eritrip_delay
 
 * loads: reset nets of the laser driver and SerDes, divider hysteresis gate
 cload rst_n 0 1p

@@ -26,7 +26,7 @@ rgood vdd good 10k
 rready vdd ready 10k
 rbad bad 0 10k
 
-xdelay vdd_delay 0 vbp good bad ready rst_n rst eritrip_delay
+xdelay vdd_delay 0 vbp good bad ready rst_n rst clear eritrip_delay
 
 * rst drives the divider's hysteresis switch as in the monitor
 * rst_n is left unloaded, because the charge of its 1 pF load at each edge would

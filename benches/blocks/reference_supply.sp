@@ -7,7 +7,7 @@ vsup sup 0 pwl(0 0 20u 1.98 400u 1.98 401u 1.8 550u 1.8 551u 1.62 700u 1.62 701u
 rsup sup vdd 10
 
 * cells under test, comparator gate on vref
-xcore vdd vdd 0 vbp ready vref vdd 0 eritrip_biasref
+xcore vdd vdd 0 vbp ready vref vdd 0 0 eritrip_biasref
 cin vref 0 0.2p
 
 * one unit copy into a diode through an ammeter

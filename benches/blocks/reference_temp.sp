@@ -7,7 +7,7 @@ vsup sup 0 pwl(0 0 20u {vdd})
 rsup sup vdd 10
 
 * cells under test with ten more units on vbp
-xcore vdd vdd 0 vbp ready vref vdd 0 eritrip_biasref
+xcore vdd vdd 0 vbp ready vref vdd 0 0 eritrip_biasref
 xl1 0 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
 
 .control

@@ -12,7 +12,7 @@ rsupply supply vdd 10
 vbias vdd vddb 0
 vsource vdd start_source 0
 vsink start_sink 0 0
-xdut vdd vddb 0 vbp ready vref start_source start_sink eritrip_biasref
+xdut vdd vddb 0 vbp ready vref start_source start_sink 0 eritrip_biasref
 
 * vbp loads: comparator tail and second-stage source
 xtail 0 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58

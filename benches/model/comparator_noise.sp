@@ -7,7 +7,7 @@
 * the reference's own noise stays out of the input-referred figure
 .param input=0.6 reference=0.6
 vsupply vdd 0 1.5
-xcore vdd vdd 0 vbp ready vref vdd 0 eritrip_biasref
+xcore vdd vdd 0 vbp ready vref vdd 0 0 eritrip_biasref
 vin inp 0 dc {input} ac 1
 vreference inn 0 {reference}
 xcomparator vdd 0 vbp inp inn good bad eritrip_comparator

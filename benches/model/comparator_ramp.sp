@@ -7,7 +7,7 @@
 .param start=0.62 stop=0.58 rate=20 hold=50u step=1u
 .param t_stop={hold + abs(stop - start) / rate}
 vsupply vdd 0 1.5
-xcore vdd vdd 0 vbp ready vref vdd 0 eritrip_biasref
+xcore vdd vdd 0 vbp ready vref vdd 0 0 eritrip_biasref
 vin inp 0 pwl(0 {start} {hold} {start} {t_stop} {stop})
 xcomparator vdd 0 vbp inp vref good bad eritrip_comparator
 vend end_time 0 {t_stop}

@@ -19,7 +19,7 @@ vsense vdd divider_supply 0
 xdivider divider_supply 0 trim0 trim1 trim2 hyst vtap eritrip_divider
 
 * tap loaded by the comparator, biased by the bias cell
-xcore vdd vdd 0 vbp ready vref vdd 0 eritrip_biasref
+xcore vdd vdd 0 vbp ready vref vdd 0 0 eritrip_biasref
 xcomparator vdd 0 vbp vtap vref good bad eritrip_comparator
 
 .control

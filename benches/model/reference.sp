@@ -7,7 +7,7 @@
 vsupply vdd 0 dc 1.5 ac 1
 
 * reference, loaded by the comparator's inverting input
-xcore vdd vdd 0 vbp ready vref vdd 0 eritrip_biasref
+xcore vdd vdd 0 vbp ready vref vdd 0 0 eritrip_biasref
 xcomparator vdd 0 vbp vtap vref good bad eritrip_comparator
 vtap vtap 0 0.5
 

@@ -103,6 +103,21 @@ def por_case(name, glitches, release_level=1.60, good_rise_level=0.5):
     write(name, {"time": time, "v(vdd)": supply, "v(xdut.good)": good, "v(rst_n)": reset})
 
 
+def recycle_case(name, bumps, released=True, stop=1200e-6):
+    time = np.linspace(0, stop, int(round(stop / 0.1e-6)) + 1)
+    points = [(0, 0), (20e-6, VDD), (500e-6, VDD), (501e-6, 0.3), (521e-6, 0.3), (541e-6, VDD), (1200e-6, VDD)]
+    supply = pwl(time, points)
+    good = logic(1.0, supply > 0.5) * supply
+
+    # reset follows the supply from its release down through the loss and up to 0.675 V
+    back = 521e-6 + 20e-6 * (1.60 - 0.3) / (VDD - 0.3)
+    follows = (time > 300e-6) & (time < 526e-6) if released else (time > 501e-6) & (time < 526e-6)
+    reset = logic(1.0, follows | (time > back + 250e-6)) * supply
+    for offset, height in bumps:
+        reset = reset + height * np.exp(-(((time - back - offset) / 0.5e-6) ** 2))
+    write(name, {"time": time, "v(vdd)": supply, "v(xdut.good)": good, "v(rst_n)": reset})
+
+
 def ripple_case(name, dips, released=True):
     time = np.linspace(0, 60e-6, 6001)
     source = 1.70 + np.where(time > 10e-6, 0.05 * np.sin(2 * np.pi * 10e6 * (time - 10e-6)), 0.0)
@@ -161,6 +176,9 @@ def main():
     por_case("por_glitch_high_first.dat", [(1.2, 0.3), (1.4, 0.2)])
     por_case("por_glitch_low_first.dat", [(1.2, 0.2), (1.4, 0.3)])
     por_case("por_glitch_before_valid.dat", [(0.8, 0.5)])
+    recycle_case("por_recycle_known.dat", [(40e-6, 0.03), (95e-6, 0.08), (105e-6, 0.3)])
+    recycle_case("por_recycle_never_released.dat", [], released=False)
+    recycle_case("por_recycle_short.dat", [], stop=620e-6)
     ripple_case("ripple_deep_first.dat", [(20e-6, 1.10), (40e-6, 1.40)])
     ripple_case("ripple_deep_last.dat", [(20e-6, 1.40), (40e-6, 1.10)])
     ripple_case("ripple_held.dat", [], released=False)

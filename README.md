@@ -1,6 +1,6 @@
 # Eritrip
 
-Eritrip is a microwatt brown-out and power-on-reset monitor for the 1.8 V analog domain of an optical-link transceiver, on SKY130. It holds the laser driver and SerDes in reset (rst_n low) while the supply is below 1.50 V and for a release delay after it rises above, and it draws about 0.85 uA at the typical corner. A res_xhigh_po divider scales the supply by 0.4. A weak-inversion two-stage Miller comparator compares the tap with a 0.6 V reference made from a pnp_05v5 pair and two PTAT currents, without an amplifier. A self-biased beta multiplier feeds every block through one PMOS gate line. The comparator's decision starts a current-starved release delay that ends in a starved Schmitt trigger, and reset asserts at once on a falling supply, bypassing the delay. While reset is asserted, the divider is held in its rising ratio, which gives the hysteresis.
+Eritrip is a microwatt brown-out and power-on-reset monitor for the 1.8 V analog domain of an optical-link transceiver, on SKY130. It holds the laser driver and SerDes in reset (rst_n low) while the supply is below 1.50 V and for a release delay after it rises above, and it draws about 0.85 uA at the typical corner. A res_xhigh_po divider scales the supply by 0.4. A weak-inversion two-stage Miller comparator compares the tap with a 0.6 V reference made from a pnp_05v5 pair and two PTAT currents, without an amplifier. A self-biased beta multiplier feeds every block through one PMOS gate line. The comparator's decision starts a current-starved release delay that ends in a starved Schmitt trigger, and reset asserts at once on a falling supply, bypassing the delay. While reset is asserted, the divider is held in its rising ratio, which gives the hysteresis. A collapse detector in the delay cell, which needs no bias, empties the release delay and the bias cell's ready flag when the supply collapses faster than the comparator can decide, so that a short power loss restarts the bias and the whole release delay.
 
 ```
  vdd ─┬───────────────┬──────────────────┬──────────────────────┐
@@ -93,7 +93,7 @@ Two cells are drawn by short Magic Tcl scripts with the kit's device generators 
 | Cell | Script | Size | Matching |
 |---|---|---|---|
 | eritrip_comparator | `layout/eritrip_comparator.tcl` | 113.7 um by 52.7 um | input pair M1 M2 as fingers D A A B B B B A A D in an n-well of its own, tied to the common source; mirror M3 M4 as D A B B A D; the Miller capacitor a plain 1 um by 1 um capm box, because the kit's MIM generator stops at 2 um |
-| eritrip_biasref | `layout/eritrip_biasref.tcl` | 248.4 um by 318.6 um | the vbp mirror one common-centroid array of units with the PTAT copies I1 and I2 inside it and dummies around it; the K pair common-centroid; Rb, R1 and R2 interleaved units of one resistor row with dummies at both ends; the two pnps side by side |
+| eritrip_biasref | `layout/eritrip_biasref.tcl` | 249.4 um by 319.1 um | the vbp mirror one common-centroid array of units with the PTAT copies I1 and I2 inside it and dummies around it; the K pair common-centroid; Rb, R1 and R2 interleaved units of one resistor row with dummies at both ends; the two pnps side by side |
 
 The bias core and the reference are one cell, so that the PTAT mirror and its copies share one array. The cell keeps a supply port of its own for the beta multiplier (vddb) and two for the start-up branch (start_source, start_sink), which the top level joins to vdd and vss, so that the startup testbench reads those currents through ammeters. Benches probe nets and port currents only, because the extracted netlists are flat and renumbered.
 
@@ -152,7 +152,7 @@ The false state is listed here as a miss of this run (`signoff sim signoff/eritr
 | threshold | power-up, then a fast pass at 2 V/ms locates each edge, and a second run crosses a 55 mV window around each edge at 0.05 V/ms, measured on good; trim code by trim_code | vth_fall, vth_rise, hysteresis | falling_threshold, threshold_sigma, hysteresis |
 | quiescent | power-up, settle past the release delay, average of the supply current over the last 20 us of 1 ms | iq | quiescent_current |
 | dip | settled at 1.8 V, step to 1.35 V with a 1 us edge; trim code by trim_code | assert_time, hold_peak | assert_time, dip_hold |
-| por | ramp from 0 V to vdd in {ramp_time} | rst_peak from vdd = 1.0 V to the later of vdd = 1.47 V and the last rise of good before the final rise of rst_n | por_hold |
+| por | ramp from 0 V to vdd in {ramp_time}, and with {drop_hold} above 0 a supply loss at 800 us: a 1 us fall to {drop_level}, held for {drop_hold}, and a 20 us ramp back | rst_peak from vdd = 1.0 V to the later of vdd = 1.47 V and the last rise of good before the release (before the loss, if any); after a loss, recycle_peak from vdd = 1.0 V on the return until 100 us after vdd passes 1.60 V, and recycle_release, the release time after that crossing | por_hold, por_recycle |
 | por_stall | 20 us ramp from 0 V to {stall_level}, held for 1.2 ms | rst_peak from vdd = 1.0 V to the end | por_stall_hold, por_stall_between |
 | ripple | settled at 1.70 V, then 100 mVpp at 10 MHz for 50 us | rst_min over the ripple | ripple_immunity |
 | function | power-up, 1.35 V dip and recovery, slow fall to 1.0 V held for 300 us, slow rise | errors (wrong states at 17 check times, and any rst_n above 0.1 V from 10 us after the supply falls below 1.45 V until it returns above 1.47 V), vref_margin, and the reset timing | function_typical, function |
@@ -163,7 +163,7 @@ The false state is listed here as a miss of this run (`signoff sim signoff/eritr
 | model | command bench (`benches/model.py`): block runs of the reference, the divider and the comparator at the corner (decks in `benches/model/`), then the threshold testbench on the whole monitor | vth_error, the model's thresholds, parameters, spread, noise and false-trip figures (`doc/model.rst`) | model_agreement |
 | trim | command bench (`benches/trim_search.py`): the threshold testbench at 3'b100 and 3'b101, the code chosen from the measured step, and the threshold testbench again at that code (`doc/trim.rst`) | vth_nominal, step, code, vth_trimmed, error | trimmed_threshold, trimmed_threshold_mismatch |
 
-The por_stall, dip_hold, startup_off, whole-waveform function, porting and trimmed_threshold rows are the project's own rows, from the design review, the porting note (`doc/porting_note.rst`) and the trim procedure (`doc/trim.rst`). The ripple testbench also prints the peak-to-peak ripple of vtap - vref (input_ripple), which the model document compares with the model's.
+The por_stall, dip_hold, startup_off, whole-waveform function, porting and trimmed_threshold rows are the project's own rows, from the design review, the porting note (`doc/porting_note.rst`) and the trim procedure (`doc/trim.rst`). The por_recycle row is the project's own as well, from the short supply loss in the design notes. The ripple testbench also prints the peak-to-peak ripple of vtap - vref (input_ripple), which the model document compares with the model's.
 
 Each testbench drives the supply through 10 Ohm, drives the trim pins through 1 kOhm and loads rst_n with 1 pF. Reset counts as asserted below 0.1 V and as released above 90 % of vdd. The dip and ripple testbenches start from the settled operating point, and their post scripts fail the run unless reset is released at the start. Every post script also fails a run in which vtap, vref or vbp or a trim-segment node leaves the rails, which is how a false operating point of the resistor model shows. The threshold measurement also refuses a trip that lies less than 5 mV into its slow window, because the comparator was then already overdriven when the window began.
 
