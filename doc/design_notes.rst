@@ -136,9 +136,9 @@ Short supply loss without reset (V3)
 
 With the monitor powered and released, the supply was dropped in 1 us to 0 V or 0.3 V, held for 2 or 20 us and ramped back in 20 us. At tt, after 20 us at 0.3 V, rst_n followed vdd all the way up to 1.8 V, and at ss_cold every such drop released reset early. The 1 us fall is faster than the comparator's decision, so good never fell, and good, ready and the Schmitt trigger's output simply followed vdd down. No node was discharged. The ramp fell only from 1.41 to 0.52 V, clamped by junctions to vdd, and the ready flag's det node kept its charge, so kick stayed low, the start-up branch did not fire again and ready read high at once on the return, before the bias was established. On the return vtap (0.38 V) stood above the unsettled vref (0.31 V) at vdd = 1.0 V, so rst_n rose with vdd. A comparator powered from the falling supply cannot catch such a collapse.
 
-The delay cell now contains a collapse detector that needs no bias. The memory node mem (a 0.3 pF MIM capacitor, CMEM) is charged from vdd through the diode-connected MPMEM, whose n-well is on mem, so that mem keeps the supply's recent level when vdd collapses. An n-well on vdd would clamp mem one junction drop above vdd. The fire stage, MPFIRE (source and n-well on mem, gate on vdd) against the long MNFIRE (gate on vdd), drives clear towards mem once vdd has fallen to about half of mem, and holds clear at vss while vdd is up. clear drives MNCLR, which empties the ramp, and MNCLD in the bias cell, which empties det. On the return det is low, so kick is high, ready stays low and holds the delay and rst_n, and the start-up branch fires again as at a first power-up. The release delay then runs in full from an empty ramp. Once settled, mem sits within a few millivolts of vdd and MPFIRE's gate is at its source, so the detector draws no current. At a first power-up mem starts at 0 V and clear never rises.
+The delay cell now contains a collapse detector that needs no bias. The memory node mem (a 0.3 pF MIM capacitor, CMEM) is charged from vdd through the diode-connected MPMEM, whose n-well is on mem, so that mem keeps the supply's recent level when vdd collapses. An n-well on vdd would clamp mem one junction drop above vdd. The fire stage, MPFIRE (source and n-well on mem, gate on vdd) against the long MNFIRE (gate on vdd), drives clear towards mem once vdd has fallen to about half of mem, and holds clear at vss while vdd is up. clear drives MNCLR, which empties the ramp, and MNCLD in the bias cell, which empties det. On the return det is low, so kick is high, ready stays low and holds the delay and rst_n, and the start-up branch fires again as at a first power-up. The release delay then runs in full from an empty ramp. Once settled, mem sits within a few millivolts of vdd and MPFIRE's gate is at its source, so the detector draws only MPFIRE's leakage, about 13 pA at tt and at ff_hot (settled_current of the delay's block testbench 0.300 nA at tt, against 0.287 nA without the detector). iq reads 0.847 uA at tt, as before. At a first power-up mem starts at 0 V and clear never rises.
 
-The static trip (clear above half of mem, with mem at its settled level) lies at vdd = 0.80 V at tt, 0.64 V at ss_cold and 1.00 V at ff_hot. After a step from 1.98 to 1.35 V, clear stays at 1.1 mV at ff_hot. The figures below come from the por testbench (`signoff sim signoff/eritrip.toml por --corner tt,ss_cold,ff_hot`), with the bias cell and the comparator extracted and the delay and the divider as schematics. The release time is counted from the supply's return through 1.60 V.
+The static trip (clear above half of mem, with mem at its settled level) lies at vdd = 0.80 V at tt, 0.64 V at ss_cold and 1.00 V at ff_hot. In a run with 1 us steps from the corner's supply to 1.62 V and to 1.35 V, clear stayed below 0.6 mV at tt and ff_hot, reset stayed released through the step to 1.62 V, and after the step to 1.35 V, where the comparator asserts, reset was released 264 us (tt) and 137 us (ff_hot) after the supply returned. The figures below come from the por testbench (`signoff sim signoff/eritrip.toml por --corner tt,ss_cold,ff_hot`), with the bias cell and the comparator extracted and the delay and the divider as schematics. The release time is counted from the supply's return through 1.60 V.
 
 .. list-table::
    :header-rows: 1
