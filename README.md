@@ -95,7 +95,7 @@ Two cells are drawn by short Magic Tcl scripts with the kit's device generators 
 | eritrip_comparator | `layout/eritrip_comparator.tcl` | 113.7 um by 52.7 um | input pair M1 M2 as fingers D A A B B B B A A D in an n-well of its own, tied to the common source; mirror M3 M4 as D A B B A D; the Miller capacitor a plain 1 um by 1 um capm box, because the kit's MIM generator stops at 2 um |
 | eritrip_biasref | `layout/eritrip_biasref.tcl` | 249.4 um by 319.1 um | the vbp mirror one common-centroid array of units with the PTAT copies I1 and I2 inside it and dummies around it; the K pair common-centroid; Rb, R1 and R2 interleaved units of one resistor row with dummies at both ends; the two pnps side by side |
 
-The bias core and the reference are one cell, so that the PTAT mirror and its copies share one array. The cell keeps a supply port of its own for the beta multiplier (vddb) and two for the start-up branch (start_source, start_sink), which the top level joins to vdd and vss, so that the startup testbench reads those currents through ammeters. Benches probe nets and port currents only, because the extracted netlists are flat and renumbered.
+The bias core and the reference are one cell, so that the PTAT mirror and its copies share one array. The cell keeps a supply port of its own for the beta multiplier (vddb) and two for the start-up branch (start_source, start_sink), which the top level joins to vdd and vss, so that the startup testbench reads those currents through ammeters. Its last port, clear, comes from the delay cell's collapse detector and empties the ready flag through MNCLD, and the testbenches of the cell without the delay tie it to vss. Benches probe nets and port currents only, because the extracted netlists are flat and renumbered.
 
 Each drawn cell has a configuration of kind analog (`signoff/eritrip_comparator.toml`, `signoff/eritrip_biasref.toml`) with the three corners and one row on that cell alone, which runs DRC (KLayout and Magic), LVS and extraction. In `signoff/eritrip.toml` both cells carry their layout, extracted with capacitance only, so that every locked row runs on the extracted core. Pictures of the two layouts are in `doc/eritrip_comparator.png` and `doc/eritrip_biasref.png`.
 
