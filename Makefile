@@ -15,7 +15,7 @@ CORNER ?= tt
 PYTHON ?= python3
 JOBS ?= 2
 
-.PHONY: all deps netlist layout main test lock-copy block rate-check crossings mismatch block-mismatch threshold-seeds datasheet datasheet-runs clean
+.PHONY: all deps netlist layout main test lock-copy block rate-check crossings mismatch block-mismatch threshold-seeds divider-loads datasheet datasheet-runs clean
 
 all: netlist layout
 
@@ -83,6 +83,13 @@ block-mismatch: netlist layout
 threshold-seeds: netlist layout
 	for seed in 2 3 7 8; do \
 	  signoff sim signoff/eritrip.toml threshold --corner tt --samples 30 --seed $$seed --out build/threshold_seed$$seed || exit 1; \
+	done
+
+# capacitance of one drawn divider unit of each size, and what the model carries
+divider-loads:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/divider_unit.tcl
+	for corner in tt ss_cold ff_hot; do \
+	  $(PYTHON) scripts/blockbench.py benches/blocks/divider_unit_cap.sp --corner $$corner || exit 1; \
 	done
 
 # datasheet sweeps into doc/data; about an hour on 2 cores

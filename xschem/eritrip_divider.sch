@@ -448,250 +448,250 @@ C {devices/lab_pin.sym} 3800 30 0 0 {name=l154 lab=vss}
 T {W=L=4, 32 fF. The string's own capacitance to substrate does most of the filtering, and 0.2 pF here made the assert time 10.6 us at ss_cold with trim code 3'b000} 3840 -10 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4400 0 0 0 {name=CW1
 m=1
-value=2f}
+value=16.5f}
 C {devices/lab_pin.sym} 4400 -30 0 0 {name=l155 lab=upper1}
 C {devices/lab_pin.sym} 4400 30 0 0 {name=l156 lab=vss}
-T {wire-load estimate} 4440 -10 0 0 0.2 0.2 {}
+T {two 1.41 um unit ends} 4440 -10 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4400 100 0 0 {name=CW2
 m=1
-value=2f}
+value=16.5f}
 C {devices/lab_pin.sym} 4400 70 0 0 {name=l157 lab=upper2}
 C {devices/lab_pin.sym} 4400 130 0 0 {name=l158 lab=vss}
-T {wire-load estimate} 4440 90 0 0 0.2 0.2 {}
+T {two 1.41 um unit ends} 4440 90 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4400 200 0 0 {name=CW3
 m=1
-value=2f}
+value=16.5f}
 C {devices/lab_pin.sym} 4400 170 0 0 {name=l159 lab=upper3}
 C {devices/lab_pin.sym} 4400 230 0 0 {name=l160 lab=vss}
-T {wire-load estimate} 4440 190 0 0 0.2 0.2 {}
+T {two 1.41 um unit ends} 4440 190 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4400 300 0 0 {name=CW4
 m=1
-value=2f}
+value=16.5f}
 C {devices/lab_pin.sym} 4400 270 0 0 {name=l161 lab=upper4}
 C {devices/lab_pin.sym} 4400 330 0 0 {name=l162 lab=vss}
-T {wire-load estimate} 4440 290 0 0 0.2 0.2 {}
+T {two 1.41 um unit ends} 4440 290 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4400 400 0 0 {name=CW5
 m=1
-value=2f}
+value=16.5f}
 C {devices/lab_pin.sym} 4400 370 0 0 {name=l163 lab=upper5}
 C {devices/lab_pin.sym} 4400 430 0 0 {name=l164 lab=vss}
-T {wire-load estimate} 4440 390 0 0 0.2 0.2 {}
+T {two 1.41 um unit ends} 4440 390 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4400 500 0 0 {name=CW6
 m=1
-value=2f}
+value=16.5f}
 C {devices/lab_pin.sym} 4400 470 0 0 {name=l165 lab=upper6}
 C {devices/lab_pin.sym} 4400 530 0 0 {name=l166 lab=vss}
-T {wire-load estimate} 4440 490 0 0 0.2 0.2 {}
+T {two 1.41 um unit ends} 4440 490 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4400 600 0 0 {name=CW7
 m=1
-value=2f}
+value=16.5f}
 C {devices/lab_pin.sym} 4400 570 0 0 {name=l167 lab=upper7}
 C {devices/lab_pin.sym} 4400 630 0 0 {name=l168 lab=vss}
-T {wire-load estimate} 4440 590 0 0 0.2 0.2 {}
+T {two 1.41 um unit ends} 4440 590 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4400 700 0 0 {name=CW8
 m=1
-value=2f}
+value=16.5f}
 C {devices/lab_pin.sym} 4400 670 0 0 {name=l169 lab=upper8}
 C {devices/lab_pin.sym} 4400 730 0 0 {name=l170 lab=vss}
-T {wire-load estimate} 4440 690 0 0 0.2 0.2 {}
+T {two 1.41 um unit ends} 4440 690 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4400 800 0 0 {name=CW9
 m=1
-value=2f}
+value=16.5f}
 C {devices/lab_pin.sym} 4400 770 0 0 {name=l171 lab=upper9}
 C {devices/lab_pin.sym} 4400 830 0 0 {name=l172 lab=vss}
-T {wire-load estimate} 4440 790 0 0 0.2 0.2 {}
+T {two 1.41 um unit ends} 4440 790 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4400 900 0 0 {name=CW10
 m=1
-value=2f}
+value=16.5f}
 C {devices/lab_pin.sym} 4400 870 0 0 {name=l173 lab=upper10}
 C {devices/lab_pin.sym} 4400 930 0 0 {name=l174 lab=vss}
-T {wire-load estimate} 4440 890 0 0 0.2 0.2 {}
+T {two 1.41 um unit ends} 4440 890 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4400 1000 0 0 {name=CW11
 m=1
-value=2f}
+value=16.5f}
 C {devices/lab_pin.sym} 4400 970 0 0 {name=l175 lab=upper11}
 C {devices/lab_pin.sym} 4400 1030 0 0 {name=l176 lab=vss}
-T {wire-load estimate} 4440 990 0 0 0.2 0.2 {}
+T {two 1.41 um unit ends} 4440 990 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4400 1100 0 0 {name=CW12
 m=1
-value=2f}
+value=16.5f}
 C {devices/lab_pin.sym} 4400 1070 0 0 {name=l177 lab=upper12}
 C {devices/lab_pin.sym} 4400 1130 0 0 {name=l178 lab=vss}
-T {wire-load estimate} 4440 1090 0 0 0.2 0.2 {}
+T {two 1.41 um unit ends} 4440 1090 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4700 0 0 0 {name=CW13
 m=1
-value=2f}
+value=16.5f}
 C {devices/lab_pin.sym} 4700 -30 0 0 {name=l179 lab=upper13}
 C {devices/lab_pin.sym} 4700 30 0 0 {name=l180 lab=vss}
-T {wire-load estimate} 4740 -10 0 0 0.2 0.2 {}
+T {two 1.41 um unit ends} 4740 -10 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4700 100 0 0 {name=CW14
 m=1
-value=2f}
+value=16.5f}
 C {devices/lab_pin.sym} 4700 70 0 0 {name=l181 lab=upper14}
 C {devices/lab_pin.sym} 4700 130 0 0 {name=l182 lab=vss}
-T {wire-load estimate} 4740 90 0 0 0.2 0.2 {}
+T {two 1.41 um unit ends} 4740 90 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4700 200 0 0 {name=CW15
 m=1
-value=2f}
+value=16.5f}
 C {devices/lab_pin.sym} 4700 170 0 0 {name=l183 lab=lower1}
 C {devices/lab_pin.sym} 4700 230 0 0 {name=l184 lab=vss}
-T {wire-load estimate} 4740 190 0 0 0.2 0.2 {}
+T {two 1.41 um unit ends} 4740 190 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4700 300 0 0 {name=CW16
 m=1
-value=2f}
+value=16.5f}
 C {devices/lab_pin.sym} 4700 270 0 0 {name=l185 lab=lower2}
 C {devices/lab_pin.sym} 4700 330 0 0 {name=l186 lab=vss}
-T {wire-load estimate} 4740 290 0 0 0.2 0.2 {}
+T {two 1.41 um unit ends} 4740 290 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4700 400 0 0 {name=CW17
 m=1
-value=2f}
+value=16.5f}
 C {devices/lab_pin.sym} 4700 370 0 0 {name=l187 lab=lower3}
 C {devices/lab_pin.sym} 4700 430 0 0 {name=l188 lab=vss}
-T {wire-load estimate} 4740 390 0 0 0.2 0.2 {}
+T {two 1.41 um unit ends} 4740 390 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4700 500 0 0 {name=CW18
 m=1
-value=2f}
+value=16.5f}
 C {devices/lab_pin.sym} 4700 470 0 0 {name=l189 lab=lower4}
 C {devices/lab_pin.sym} 4700 530 0 0 {name=l190 lab=vss}
-T {wire-load estimate} 4740 490 0 0 0.2 0.2 {}
+T {two 1.41 um unit ends} 4740 490 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4700 600 0 0 {name=CW19
 m=1
-value=2f}
+value=16.5f}
 C {devices/lab_pin.sym} 4700 570 0 0 {name=l191 lab=lower5}
 C {devices/lab_pin.sym} 4700 630 0 0 {name=l192 lab=vss}
-T {wire-load estimate} 4740 590 0 0 0.2 0.2 {}
+T {two 1.41 um unit ends} 4740 590 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4700 700 0 0 {name=CW20
 m=1
-value=2f}
+value=16.5f}
 C {devices/lab_pin.sym} 4700 670 0 0 {name=l193 lab=lower6}
 C {devices/lab_pin.sym} 4700 730 0 0 {name=l194 lab=vss}
-T {wire-load estimate} 4740 690 0 0 0.2 0.2 {}
+T {two 1.41 um unit ends} 4740 690 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4700 800 0 0 {name=CW21
 m=1
-value=2f}
+value=16.5f}
 C {devices/lab_pin.sym} 4700 770 0 0 {name=l195 lab=lower7}
 C {devices/lab_pin.sym} 4700 830 0 0 {name=l196 lab=vss}
-T {wire-load estimate} 4740 790 0 0 0.2 0.2 {}
+T {two 1.41 um unit ends} 4740 790 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4700 900 0 0 {name=CW22
 m=1
-value=2f}
+value=16.5f}
 C {devices/lab_pin.sym} 4700 870 0 0 {name=l197 lab=lower8}
 C {devices/lab_pin.sym} 4700 930 0 0 {name=l198 lab=vss}
-T {wire-load estimate} 4740 890 0 0 0.2 0.2 {}
+T {two 1.41 um unit ends} 4740 890 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4700 1000 0 0 {name=CW23
 m=1
-value=2f}
+value=13.4f}
 C {devices/lab_pin.sym} 4700 970 0 0 {name=l199 lab=trim2_top}
 C {devices/lab_pin.sym} 4700 1030 0 0 {name=l200 lab=vss}
-T {wire-load estimate} 4740 990 0 0 0.2 0.2 {}
+T {a 1.41 um and a 5.73 um unit end} 4740 990 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4700 1100 0 0 {name=CW24
 m=1
-value=2f}
+value=10.3f}
 C {devices/lab_pin.sym} 4700 1070 0 0 {name=l201 lab=trim2_1}
 C {devices/lab_pin.sym} 4700 1130 0 0 {name=l202 lab=vss}
-T {wire-load estimate} 4740 1090 0 0 0.2 0.2 {}
+T {two 5.73 um unit ends} 4740 1090 0 0 0.2 0.2 {}
 C {devices/capa.sym} 5000 0 0 0 {name=CW25
 m=1
-value=2f}
+value=10.3f}
 C {devices/lab_pin.sym} 5000 -30 0 0 {name=l203 lab=trim2_2}
 C {devices/lab_pin.sym} 5000 30 0 0 {name=l204 lab=vss}
-T {wire-load estimate} 5040 -10 0 0 0.2 0.2 {}
+T {two 5.73 um unit ends} 5040 -10 0 0 0.2 0.2 {}
 C {devices/capa.sym} 5000 100 0 0 {name=CW26
 m=1
-value=2f}
+value=10.3f}
 C {devices/lab_pin.sym} 5000 70 0 0 {name=l205 lab=trim2_3}
 C {devices/lab_pin.sym} 5000 130 0 0 {name=l206 lab=vss}
-T {wire-load estimate} 5040 90 0 0 0.2 0.2 {}
+T {two 5.73 um unit ends} 5040 90 0 0 0.2 0.2 {}
 C {devices/capa.sym} 5000 200 0 0 {name=CW27
 m=1
-value=2f}
+value=10.3f}
 C {devices/lab_pin.sym} 5000 170 0 0 {name=l207 lab=trim2_4}
 C {devices/lab_pin.sym} 5000 230 0 0 {name=l208 lab=vss}
-T {wire-load estimate} 5040 190 0 0 0.2 0.2 {}
+T {two 5.73 um unit ends} 5040 190 0 0 0.2 0.2 {}
 C {devices/capa.sym} 5000 300 0 0 {name=CW28
 m=1
-value=2f}
+value=10.3f}
 C {devices/lab_pin.sym} 5000 270 0 0 {name=l209 lab=trim2_5}
 C {devices/lab_pin.sym} 5000 330 0 0 {name=l210 lab=vss}
-T {wire-load estimate} 5040 290 0 0 0.2 0.2 {}
+T {two 5.73 um unit ends} 5040 290 0 0 0.2 0.2 {}
 C {devices/capa.sym} 5000 400 0 0 {name=CW29
 m=1
-value=2f}
+value=10.3f}
 C {devices/lab_pin.sym} 5000 370 0 0 {name=l211 lab=trim2_6}
 C {devices/lab_pin.sym} 5000 430 0 0 {name=l212 lab=vss}
-T {wire-load estimate} 5040 390 0 0 0.2 0.2 {}
+T {two 5.73 um unit ends} 5040 390 0 0 0.2 0.2 {}
 C {devices/capa.sym} 5000 500 0 0 {name=CW30
 m=1
-value=2f}
+value=10.3f}
 C {devices/lab_pin.sym} 5000 470 0 0 {name=l213 lab=trim2_7}
 C {devices/lab_pin.sym} 5000 530 0 0 {name=l214 lab=vss}
-T {wire-load estimate} 5040 490 0 0 0.2 0.2 {}
+T {two 5.73 um unit ends} 5040 490 0 0 0.2 0.2 {}
 C {devices/capa.sym} 5000 600 0 0 {name=CW31
 m=1
-value=2f}
+value=10.3f}
 C {devices/lab_pin.sym} 5000 570 0 0 {name=l215 lab=trim1_1}
 C {devices/lab_pin.sym} 5000 630 0 0 {name=l216 lab=vss}
-T {wire-load estimate} 5040 590 0 0 0.2 0.2 {}
+T {two 5.73 um unit ends} 5040 590 0 0 0.2 0.2 {}
 C {devices/capa.sym} 5000 700 0 0 {name=CW32
 m=1
-value=2f}
+value=10.3f}
 C {devices/lab_pin.sym} 5000 670 0 0 {name=l217 lab=trim1_2}
 C {devices/lab_pin.sym} 5000 730 0 0 {name=l218 lab=vss}
-T {wire-load estimate} 5040 690 0 0 0.2 0.2 {}
+T {two 5.73 um unit ends} 5040 690 0 0 0.2 0.2 {}
 C {devices/capa.sym} 5000 800 0 0 {name=CW33
 m=1
-value=2f}
+value=10.3f}
 C {devices/lab_pin.sym} 5000 770 0 0 {name=l219 lab=trim1_3}
 C {devices/lab_pin.sym} 5000 830 0 0 {name=l220 lab=vss}
-T {wire-load estimate} 5040 790 0 0 0.2 0.2 {}
+T {two 5.73 um unit ends} 5040 790 0 0 0.2 0.2 {}
 C {devices/capa.sym} 5000 900 0 0 {name=CW34
 m=1
-value=2f}
+value=10.3f}
 C {devices/lab_pin.sym} 5000 870 0 0 {name=l221 lab=trim0_1}
 C {devices/lab_pin.sym} 5000 930 0 0 {name=l222 lab=vss}
-T {wire-load estimate} 5040 890 0 0 0.2 0.2 {}
+T {two 5.73 um unit ends} 5040 890 0 0 0.2 0.2 {}
 C {devices/capa.sym} 5000 1000 0 0 {name=CW35
 m=1
-value=2f}
+value=10.3f}
 C {devices/lab_pin.sym} 5000 970 0 0 {name=l223 lab=hyst_1}
 C {devices/lab_pin.sym} 5000 1030 0 0 {name=l224 lab=vss}
-T {wire-load estimate} 5040 990 0 0 0.2 0.2 {}
+T {two 5.73 um unit ends} 5040 990 0 0 0.2 0.2 {}
 C {devices/capa.sym} 5000 1100 0 0 {name=CW36
 m=1
-value=2f}
+value=10.3f}
 C {devices/lab_pin.sym} 5000 1070 0 0 {name=l225 lab=hyst_2}
 C {devices/lab_pin.sym} 5000 1130 0 0 {name=l226 lab=vss}
-T {wire-load estimate} 5040 1090 0 0 0.2 0.2 {}
+T {two 5.73 um unit ends} 5040 1090 0 0 0.2 0.2 {}
 C {devices/capa.sym} 5300 0 0 0 {name=CW37
 m=1
-value=2f}
+value=10.3f}
 C {devices/lab_pin.sym} 5300 -30 0 0 {name=l227 lab=hyst_3}
 C {devices/lab_pin.sym} 5300 30 0 0 {name=l228 lab=vss}
-T {wire-load estimate} 5340 -10 0 0 0.2 0.2 {}
+T {two 5.73 um unit ends} 5340 -10 0 0 0.2 0.2 {}
 C {devices/capa.sym} 5300 100 0 0 {name=CW38
 m=1
-value=2f}
+value=10.3f}
 C {devices/lab_pin.sym} 5300 70 0 0 {name=l229 lab=hyst_4}
 C {devices/lab_pin.sym} 5300 130 0 0 {name=l230 lab=vss}
-T {wire-load estimate} 5340 90 0 0 0.2 0.2 {}
+T {two 5.73 um unit ends} 5340 90 0 0 0.2 0.2 {}
 C {devices/capa.sym} 5300 200 0 0 {name=CW39
 m=1
-value=2f}
+value=10.3f}
 C {devices/lab_pin.sym} 5300 170 0 0 {name=l231 lab=trim1_top}
 C {devices/lab_pin.sym} 5300 230 0 0 {name=l232 lab=vss}
-T {wire-load estimate} 5340 190 0 0 0.2 0.2 {}
+T {two 5.73 um unit ends} 5340 190 0 0 0.2 0.2 {}
 C {devices/capa.sym} 5300 300 0 0 {name=CW40
 m=1
-value=2f}
+value=10.3f}
 C {devices/lab_pin.sym} 5300 270 0 0 {name=l233 lab=trim0_top}
 C {devices/lab_pin.sym} 5300 330 0 0 {name=l234 lab=vss}
-T {wire-load estimate} 5340 290 0 0 0.2 0.2 {}
+T {two 5.73 um unit ends} 5340 290 0 0 0.2 0.2 {}
 C {devices/capa.sym} 5300 400 0 0 {name=CW41
 m=1
-value=2f}
+value=10.3f}
 C {devices/lab_pin.sym} 5300 370 0 0 {name=l235 lab=hyst_top}
 C {devices/lab_pin.sym} 5300 430 0 0 {name=l236 lab=vss}
-T {wire-load estimate} 5340 390 0 0 0.2 0.2 {}
+T {two 5.73 um unit ends} 5340 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 300 0 0 {name=CKICK1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3800 270 0 0 {name=l_ckick1_top lab=hyst_top}
 C {devices/lab_pin.sym} 3800 330 0 0 {name=l_ckick1_bottom lab=vss}
@@ -712,3 +712,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 850 0 0 {name=CGATE model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 3800 820 0 0 {name=l_cgate_top lab=hyst_gate}
 C {devices/lab_pin.sym} 3800 880 0 0 {name=l_cgate_bottom lab=vss}
 T {2 MOhm and 50 fF slow the hysteresis switch's gate to about 0.1 us. A nanosecond edge of rst at the release of reset sent the string into the resistor model's false solutions in seeded runs} 3840 690 0 0 0.2 0.2 {}
+C {devices/capa.sym} 5300 500 0 0 {name=CW42
+m=1
+value=16.5f}
+C {devices/lab_pin.sym} 5300 470 0 0 {name=l237 lab=vtap}
+C {devices/lab_pin.sym} 5300 530 0 0 {name=l238 lab=vss}
+T {two 1.41 um unit ends} 5340 490 0 0 0.2 0.2 {}
+T {string loads per node, from one drawn unit of each size extracted in Magic with its m1 pads and half a jumper at each end. The kit's model already puts the body's area capacitance (17.8 fF a 1.41 um unit, 29.2 fF a 5.73 um unit) at the two ends, so each end carries only what it lacks, the body's fringe and the pads: 8.2 fF a 1.41 um end, 5.2 fF a 5.73 um end. Nominal values, so they do not follow the capacitor corners} 4400 -200 0 0 0.2 0.2 {}

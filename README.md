@@ -132,7 +132,7 @@ The false state is listed here as a miss of this run (`signoff sim signoff/eritr
 |---|---|
 | `xschem/` | the four leaf cells as xschem schematics (eritrip_biasref, eritrip_comparator, eritrip_divider, eritrip_delay); their first versions, and the merge of the first release's bias and reference cells into eritrip_biasref, were typed out by short scripts that were not kept, and the .sch files are the sources, edited directly |
 | `spice/eritrip.spice` | the top level, hand-written SPICE |
-| `layout/` | the Magic Tcl scripts of the drawn cells, and `png.py`, which draws the pictures in `doc/` |
+| `layout/` | the Magic Tcl scripts of the drawn cells, the script that extracts one divider unit of each size (`make divider-loads`), and `png.py`, which draws the pictures in `doc/` |
 | `benches/` | one ngspice deck for each testbench of the sign-off configuration, and the model's and the trim search's command benches |
 | `benches/cells/` | the testbenches of the drawn cells' own configurations |
 | `benches/blocks/` | block testbenches, run with `make block DECK=benches/blocks/NAME.sp CORNER=tt` |
