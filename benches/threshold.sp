@@ -53,6 +53,30 @@ let stop_time = @vend[dc]
 * start every node at 0 V, because the DC solution at zero supply can land on a false state
 * of the resistor model
 tran 1u $&stop_time uic
+
+* Stop on a false state of the divider, which would otherwise show only as a
+* lost edge, because a failed measure voids the run before the post script.
+let rail_top = vecmax(v(vdd)) + 0.3
+let rail_bottom = -0.3
+let false_state = 0
+foreach node v(xdut.vtap) v(xdut.xdivider.trim2_top) v(xdut.xdivider.hyst_top)
+  let node_max = vecmax($node)
+  let node_min = vecmin($node)
+  if node_max > rail_top
+    let node_time = vecmin(time + ($node lt node_max))
+    echo "Error: false divider state, $node reaches $&node_max V at $&node_time s in the first pass, above vdd + 0.3 V"
+    let false_state = 1
+  end
+  if node_min < rail_bottom
+    let node_time = vecmin(time + ($node gt node_min))
+    echo "Error: false divider state, $node reaches $&node_min V at $&node_time s in the first pass, below -0.3 V"
+    let false_state = 1
+  end
+end
+if false_state
+  quit 1
+end
+
 let supply_level = v(vdd)
 let good_offset = v(xdut.good) - 0.5*v(vdd)
 let release_offset = v(rst_n) - 0.9*v(vdd)
