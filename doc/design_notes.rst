@@ -130,3 +130,72 @@ Reference mismatch over its budget
 ----------------------------------
 
 After the first resize the reference's sigma was 2.79 mV at the tap over 30 seeds (make block-mismatch), against its budget of 2.6 mV. Shifting the threshold of one device group at a time by the kit's mismatch coefficient (and each resistor group by its own) on the schematic showed where it came from: 2.66 mV from the vbp diode MPD, 1.12 mV from I2, 0.79 mV from MPM, 0.75 mV from Rb, 0.45 mV from MN0, 0.43 mV from R2, 0.33 mV from the K array and 0.27 mV from I1 (3.18 mV summed in quadrature). The diode dominates because I1, I2 and MPM all match against it, and vref moves 8.3 V per volt of its threshold. The core now runs at twice its current with every device at the same current density: MPD and MPM are four 3 by 3 groups each, MN0 two groups, the K array 32 units, Rb two parallel strings of six units, and the cascodes MPC and MNC twice as wide. vbp and vbn, and so the start-up's copies, keep their levels, and I1, I2, R1 and R2 are unchanged. The reference's sigma is 2.07 mV over the same 30 seeds (a netlist of the same circuit with its devices in another order gave 2.42 mV, which shows the uncertainty of 30 samples). On the extracted core bias_startup reads 1.040, 1.030 and 1.031 at tt, ss_cold and ff_hot, the bias cell draws 186 nA at tt (99.5 nA before), iq is 0.847 uA, and the threshold sigma is 5.40 mV at the configuration's seed. vref keeps its temperature behaviour (0.6014, 0.6029 and 0.6028 V at 0, 27 and 70 C) and its supply rejection. The larger bias also speeds the comparator: assert_time at ss_cold with code 3'b000 fell from 9.03 to 7.71 us.
+
+Divider loads from a drawn unit
+-------------------------------
+
+The divider stays a schematic, and its wire loads were an estimate of 2 fF a node. The kit's res_xhigh_po model already carries part of the body's capacitance to substrate. It puts the area term alone (0.106 fF/um2 over the effective width and L + 2.08 um) at the two ends, half at each, and scales it with the capacitor corner. An AC run of one unit (`make divider-loads`, the block testbench divider_unit_cap) reads 17.8 fF for a 1.41 um unit of L = 121.70 um and 29.2 fF for a 5.73 um unit of L = 46.43 um at tt (21.1 and 34.7 fF at ss_cold, 14.4 and 23.6 fF at ff_hot), and no capacitance along the body. The model has no fringe term.
+
+The same target draws one unit of each size with Magic's generator (guard ring off), the m1 pads and a 2.5 um m1 lead at each end (half of the jumper to the next unit), and extracts it with capacitance. Magic leaves the resistor body out of its extraction, so the script extracts a copy with the body painted as plain poly and subtracts the ends. The missing capacitance is the drawn total less the model's share, split evenly between the two ends:
+
+========================  ===============  ===============
+Per unit, tt              1.41 um unit     5.73 um unit
+========================  ===============  ===============
+Body, area and fringe     31.6 fF          33.3 fF
+Each end, pads and lead   1.3 fF           3.1 fF
+Drawn total               34.3 fF          39.5 fF
+Carried by the model      17.8 fF          29.2 fF
+Missing, each end         8.2 fF           5.2 fF
+========================  ===============  ===============
+
+The schematic's CW loads are now 16.5 fF on a node between two 1.41 um units (upper1 to upper14, lower1 to lower8, and vtap, which had none), 13.4 fF on trim2_top and 10.3 fF on the nodes between 5.73 um units. They are nominal values and do not follow the capacitor corners. The figures below are from `signoff sim signoff/eritrip.toml BENCH`, with the comparator and the bias cell extracted and the divider and the delay from their schematics, before and after the change:
+
+==========================================  ======================  ======================
+Run                                         2 fF loads              Drawn-unit loads
+==========================================  ======================  ======================
+dip, 3'b000, tt, ss_cold, ff_hot            5.38, 7.71, 4.09 us     5.84, 8.52, 4.42 us
+dip, 3'b100, tt, ss_cold, ff_hot            3.79, 4.81, 3.03 us     4.09, 5.18, 3.28 us
+ripple rst_min, ss_cold, ff_hot             1.6510, 1.6506 V        1.6510, 1.6506 V
+ripple input_ripple, ss_cold, ff_hot        1.65, 2.08 mV           1.90, 2.42 mV
+threshold vth_fall, tt, 0, 27 and 70 C      1.5001, 1.5037, 1.5032  1.5001, 1.5037, 1.5031
+threshold hysteresis, tt, 0, 27 and 70 C    43.82, 43.90, 43.93 mV  43.84, 43.92, 43.95 mV
+==========================================  ======================  ======================
+
+The slowest assertion rises from 7.71 to 8.52 us at ss_cold with code 3'b000, inside the limit of 10 us. The ripple at the comparator's input grows although vtap itself ripples less, because its lag behind vref's own ripple grows. Once the divider is drawn, its extracted loads replace these estimates.
+
+Slow assertion after a dip from 1.98 V
+--------------------------------------
+
+The dip testbench steps the supply from 1.8 V. Started from 1.98 V instead (copies of the testbench's runs with the source and the .ic levels scaled, run with plain ngspice), the assert time at ss_cold with code 3'b000 is 24.5 us against at most 10 us, with the 2 fF loads and with the drawn-unit loads alike. The other cases are met:
+
+=======================  ===============  ================
+From 1.98 V              2 fF loads       Drawn-unit loads
+=======================  ===============  ================
+3'b000, tt               7.70 us          8.67 us
+3'b000, ss_cold          24.52 us         24.50 us
+3'b000, ff_hot           5.21 us          5.68 us
+3'b100, tt               4.78 us          5.10 us
+3'b100, ss_cold          6.23 us          6.63 us
+3'b100, ff_hot           3.74 us          4.01 us
+=======================  ===============  ================
+
+The cause is the reference, not the divider. The 0.63 V step pulls vref down from 598.5 to 557.5 mV (from 1.8 V it falls to 568.8 mV), and vref recovers over tens of microseconds. The tap settles at 563.5 mV, so the comparator only decides once vref climbs back past it, 18 us after the edge. A filter on vref, or more margin at code 3'b000, must cover this case, and the dip testbench should also start from the top of the supply range.
+
+False states in the threshold testbench's first pass
+----------------------------------------------------
+
+The threshold testbench places its slow windows from measures of its first pass, and a failed measure voids the run before the post script can check the rails. A false state of the divider in the first pass therefore showed only as a lost edge (sample 80013 of seed 8 at tt). The deck now checks vtap, trim2_top and hyst_top over the first pass against the rails with the post scripts' margin of 0.3 V, prints an error for each node outside them with its extreme and time, and quits with exit code 1 before the second pass, so that no figure is printed.
+
+On the divider with the 2 fF loads, sample 80013 (its run copied from `signoff sim signoff/eritrip.toml threshold --corner tt --samples 30 --seed 8` and run with plain ngspice) now stops after the first pass with these errors, and exits with code 1:
+
+=========  ========  =========
+Node       Extreme   Time
+=========  ========  =========
+hyst_top   178.1 V   315.7 us
+trim2_top  12.04 V   310.0 us
+vtap       5.92 V    1065.7 us
+=========  ========  =========
+
+The jump starts at the release of reset (310 us) in the shorted segments, as in the earlier false states. With the drawn-unit loads the same sample runs clean (vth_fall 1.4997 V, hysteresis 43.71 mV), and all 30 samples of seed 8 give figures, with a threshold sigma of 7.11 mV (7.21 mV over 29 samples before). The loads move this sample off the false branch, and they cure nothing, so the check stays.
+
+vntol = 1e-7 cleared the two known false samples, and it costs time. The same run of the threshold testbench at tt, 27 C (run folders of `signoff sim signoff/eritrip.toml threshold --corner tt --samples 0`, rerun with plain ngspice, two at once) took 77.5 s with `.option vntol=1e-7` and 69.6 s without, 11 % more, with 14732 against 14400 Newton iterations in the second pass and the same number of time points. Through the sign-off tool, on a machine shared with other runs, the three temperatures took 164, 88 and 78 s with the option and 143, 69 and 161 s without, which is too noisy to compare. The option is not in the decks, because clean 30-sample runs at several seeds must show that it cures the false states rather than moving them.
