@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-CELLS := eritrip_biasref eritrip_divider eritrip_comparator eritrip_delay
+CELLS := eritrip_biasref eritrip_divider eritrip_comparator eritrip_delay eritrip_vref_filter
 DRAWN := eritrip_biasref eritrip_comparator
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(DRAWN:%=build/layout/%.mag)

@@ -19,7 +19,8 @@ vbias vdd vdd_bias 0
 vstart_source vdd start_source 0
 vstart_sink start_sink 0 0
 xbiasref vdd vdd_bias 0 vbp ready vref start_source start_sink eritrip_biasref
-xcomparator vdd 0 vbp vtap vref good bad eritrip_comparator
+xcomparator vdd 0 vbp vtap vref_f good bad eritrip_comparator
+xfilter vdd 0 vref rst vref_f eritrip_vref_filter
 xdelay vdd 0 vbp good bad ready rst_n rst eritrip_delay
 xdivider vdd 0 0 0 vdd rst vtap eritrip_divider
 cload rst_n 0 1p

@@ -2,8 +2,9 @@
 .include header.spice
 .include ../../xschem/eritrip_biasref.spice
 
-* ramp to 1.98 V, then hold each level for 150 us
-vsup sup 0 pwl(0 0 20u 1.98 400u 1.98 401u 1.8 550u 1.8 551u 1.62 700u 1.62 701u 1.45 850u 1.45 851u 1.2 1000u 1.2 1001u 1.0 1150u 1.0)
+* ramp to 1.98 V, then hold each level for 150 us; back to 1.98 V, then a 1 us step to 1.42 V
+vsup sup 0 pwl(0 0 20u 1.98 400u 1.98 401u 1.8 550u 1.8 551u 1.62 700u 1.62 701u 1.45 850u 1.45 851u 1.2 1000u 1.2 1001u 1.0 1150u 1.0
++ 1151u 1.98 1600u 1.98 1601u 1.42 1900u 1.42)
 rsup sup vdd 10
 
 * cells under test, comparator gate on vref
@@ -17,7 +18,7 @@ xdiode dn dn 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps
 
 .control
 save v(vdd) v(vref) v(vbp) v(ready) i(vcopy) v(xcore.md) v(xcore.kd) v(xcore.nsrc) v(xcore.c2)
-tran 1u 1150u 0 2u
+tran 1u 1900u 0 1u
 
 * sample the end of each level
 let level = 0
@@ -49,5 +50,17 @@ let shift_145 = vref_145 - vref_top
 let shift_100 = vref_bottom - vref_top
 echo "vref_shift_1v45 = $&shift_145"
 echo "vref_shift_1v0 = $&shift_100"
+
+* dip after the step and recovery to within 1 mV of the final level
+meas tran vref_before find v(vref) at=1599u
+meas tran vref_low min v(vref) from=1600u to=1900u
+meas tran vref_final find v(vref) at=1899u
+let step_dip = vref_before - vref_low
+let deviation = abs(v(vref) - vref_final)
+let t_settled = 1600u
+meas tran t_settled when deviation=1m cross=last from=1600u to=1899u
+let recovery = t_settled - 1600u
+echo "vref_step_dip = $&step_dip"
+echo "vref_step_recovery = $&recovery"
 .endc
 .end
