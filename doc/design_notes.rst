@@ -130,3 +130,39 @@ Reference mismatch over its budget
 ----------------------------------
 
 After the first resize the reference's sigma was 2.79 mV at the tap over 30 seeds (make block-mismatch), against its budget of 2.6 mV. Shifting the threshold of one device group at a time by the kit's mismatch coefficient (and each resistor group by its own) on the schematic showed where it came from: 2.66 mV from the vbp diode MPD, 1.12 mV from I2, 0.79 mV from MPM, 0.75 mV from Rb, 0.45 mV from MN0, 0.43 mV from R2, 0.33 mV from the K array and 0.27 mV from I1 (3.18 mV summed in quadrature). The diode dominates because I1, I2 and MPM all match against it, and vref moves 8.3 V per volt of its threshold. The core now runs at twice its current with every device at the same current density: MPD and MPM are four 3 by 3 groups each, MN0 two groups, the K array 32 units, Rb two parallel strings of six units, and the cascodes MPC and MNC twice as wide. vbp and vbn, and so the start-up's copies, keep their levels, and I1, I2, R1 and R2 are unchanged. The reference's sigma is 2.07 mV over the same 30 seeds (a netlist of the same circuit with its devices in another order gave 2.42 mV, which shows the uncertainty of 30 samples). On the extracted core bias_startup reads 1.040, 1.030 and 1.031 at tt, ss_cold and ff_hot, the bias cell draws 186 nA at tt (99.5 nA before), iq is 0.847 uA, and the threshold sigma is 5.40 mV at the configuration's seed. vref keeps its temperature behaviour (0.6014, 0.6029 and 0.6028 V at 0, 27 and 70 C) and its supply rejection. The larger bias also speeds the comparator: assert_time at ss_cold with code 3'b000 fell from 9.03 to 7.71 us.
+
+Reference recovery after a supply step
+--------------------------------------
+
+A fast supply step pulled vref 20 to 41 mV low, and vref took about 100 us to come back. At ss_cold, with a 1 us edge, a step from 1.8 V to 1.47 V asserted reset only after 45.8 us, and two steps from 1.98 V asserted after 25.96 us (to 1.42 V, 70 mV below the threshold) and 24.52 us (to 1.35 V at trim code 3'b000), against at most 10 us. The edge takes about 10 mV of gate drive from vbp and a few mV from vbn and vbg through device capacitances. The bias loop, with about 14 pF on vbp, restores them with a time constant near 30 us, and the reference has no amplifier to hold vref meanwhile. The tap settles within 7 us, and with an ideal 0.5975 V on inn the 1.47 V step asserted in 7.35 us, so neither the tap nor the comparator was the cause. In the reference's supply testbench (schematic), a step from 1.98 V to 1.42 V pulls vref down by 15.8, 18.4 and 13.6 mV at tt, ss_cold and ff_hot, and vref needs 67, 80 and 56 us to come within 1 mV of its final level. In the whole monitor, on the extracted core, the steps from 1.98 V pull vref down by 28 to 35 mV before reset asserts.
+
+The cure is the cell eritrip_vref_filter between vref and the comparator's inn (vref_f). A string of 16 res_xhigh_po units (W = 0.35 um, L = 175 um, 20.5 MOhm) and four 25 um by 25 um MIM capacitors to vss (5 pF) form a low-pass filter with a time constant of about 100 us at tt, 131 us at ss_cold and 77 us at ff_hot with the corners' resistors and capacitors. A transmission gate of pfet_01v8_lvt and nfet_01v8_lvt devices, with its inverter inside the cell, bypasses the string while uv_hold is high. The top level drives uv_hold from rst, so power-up, the rising threshold and the hysteresis see the live vref, and the filter acts only while reset is released. The gate passes 0.6 V from vdd = 1.0 V (136 kOhm at ss_cold, 0 C, mostly through the pfet). The cell draws no static current beyond the leakage of its inverter (about 7 pA at 1.98 V, ff, 70 C).
+
+A cure in the reference was not taken. 10 pF on the bias lines did not help, and a faster bias loop or an amplifier on vref would cost current and a change to the drawn bias cell, while the filter costs no current and about 3500 um2 of resistor and capacitor area.
+
+The dip testbench held vref at 0.6 V while it solved its operating point. With the filter in place, that left vref_f a few mV from vref when the dip began, because the filter follows in 100 us. With vref released but vref_f free, the operating point at tt put the inner nodes of the filter string at up to -10.9 kV and vref_f at 3.3 V, a false solution of the resistor model. The testbench now only starts vref and vref_f at 0.6 V (.nodeset), and at every corner vref_f then sits within 0.022 mV of vref at the dip. The case at ss with low resistors, for which vref was held, runs clean with that change (assert_time 2.90 us, `signoff sim crossings/eritrip_crossings.toml dip --corner ss_res_low`).
+
+The assert times below come from `signoff sim signoff/eritrip.toml dip --corner tt,ss_cold,ff_hot -j 2`, with the comparator and eritrip_biasref extracted and the other cells schematic. Until reset asserted, vref_f fell by at most 10.2 mV, against 35.4 mV for vref. Most of that is the input pair's capacitance coupling the supply edge into inn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (step, 1 us edge)
+     - Before, tt / ss_cold / ff_hot
+     - With the filter, tt / ss_cold / ff_hot
+   * - assert_time (1.8 V to 1.35 V)
+     - 3.79 / 4.81 / 3.03 us
+     - 3.21 / 3.99 / 2.60 us
+   * - assert_time_top (1.98 V to 1.35 V)
+     - 4.78 / 6.23 / 3.74 us
+     - 3.89 / 4.86 / 3.11 us
+   * - assert_time_near (1.98 V to 1.42 V)
+     - 7.98 / 25.96 / 5.13 us
+     - 4.65 / 5.93 / 3.68 us
+   * - assert_time_code000 (1.98 V to 1.35 V, 3'b000)
+     - 7.70 / 24.52 / 5.21 us
+     - 4.82 / 6.13 / 3.80 us
+
+The filter's own testbench (`make block DECK=benches/blocks/vref_filter.sp CORNER=ff_hot`, schematic) releases uv_hold with a 2 ns edge after power-up. The switch's charge steps vref_f by -0.13, -0.09 and -0.16 mV at tt, ss_cold and ff_hot (-0.4 mV at vdd at most), and the step decays with the filter's time constant. Settled, vref_f sits 0.012, 0.010 and 0.011 mV above vref, which is leakage through 20 MOhm and moves the threshold by 0.03 mV. In the threshold testbench (`signoff sim signoff/eritrip.toml threshold --corner tt,ss_cold,ff_hot --samples 0 -j 2`, extracted core, 0, 27 and 70 C) vth_fall reads 1.4995 to 1.5032 V at tt, 1.4894 to 1.4933 V at ss_cold and 1.5101 to 1.5144 V at ff_hot, about 0.5 mV below the results table's figures before the filter, and the hysteresis 44.45 to 44.98 mV, 0.7 to 0.8 mV more. Leakage and charge injection account for less than a tenth of that shift. The likely cause is the comparator's kick on inn during its slow decision, which the filter now holds for 100 us, and it has not been traced further.
+
+Steps inside the supply range must not assert reset, and none did in a copy of the dip testbench: 1.98 V to 1.62 V at tt, ss_cold and ff_hot, 1.62 V to 1.98 V at the same corners and 1.8 V to 1.55 V at tt (rst_n stayed at vdd). Neither did a 100 us drift from 1.8 V to 1.52 V at tt or to 1.51 V at ss_cold. A drift from 1.8 V to 1.48 V over 100 us at tt asserted reset 6.8 us after the supply crossed the static threshold (1.503 V), and the 1.8 V to 1.47 V step at ss_cold now asserts in 7.9 us.

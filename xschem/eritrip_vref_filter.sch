@@ -143,7 +143,7 @@ T {filter capacitor, 4 units of 1.25 pF} 560 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CF1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l57 lab=vref_f}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l58 lab=vss}
-T {W=L=25, 1.25 pF. Four units give 5 pF, which holds the input pair's kick on vref_f to about 8 mV during a fast supply step} 640 -10 0 0 0.2 0.2 {}
+T {W=L=25, 1.25 pF. Four units give 5 pF, which holds the input pair's kick on vref_f to 10 mV or less during a 1 us step from 1.98 V} 640 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 100 0 0 {name=CF2 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 70 0 0 {name=l59 lab=vref_f}
 C {devices/lab_pin.sym} 600 130 0 0 {name=l60 lab=vss}

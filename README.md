@@ -1,6 +1,6 @@
 # Eritrip
 
-Eritrip is a microwatt brown-out and power-on-reset monitor for the 1.8 V analog domain of an optical-link transceiver, on SKY130. It holds the laser driver and SerDes in reset (rst_n low) while the supply is below 1.50 V and for a release delay after it rises above, and it draws about 0.85 uA at the typical corner. A res_xhigh_po divider scales the supply by 0.4. A weak-inversion two-stage Miller comparator compares the tap with a 0.6 V reference made from a pnp_05v5 pair and two PTAT currents, without an amplifier. A self-biased beta multiplier feeds every block through one PMOS gate line. The comparator's decision starts a current-starved release delay that ends in a starved Schmitt trigger, and reset asserts at once on a falling supply, bypassing the delay. While reset is asserted, the divider is held in its rising ratio, which gives the hysteresis.
+Eritrip is a microwatt brown-out and power-on-reset monitor for the 1.8 V analog domain of an optical-link transceiver, on SKY130. It holds the laser driver and SerDes in reset (rst_n low) while the supply is below 1.50 V and for a release delay after it rises above, and it draws about 0.85 uA at the typical corner. A res_xhigh_po divider scales the supply by 0.4. A weak-inversion two-stage Miller comparator compares the tap with a 0.6 V reference made from a pnp_05v5 pair and two PTAT currents, without an amplifier. The reference reaches the comparator through a 100 us low-pass filter, which is bypassed while reset is asserted. A self-biased beta multiplier feeds every block through one PMOS gate line. The comparator's decision starts a current-starved release delay that ends in a starved Schmitt trigger, and reset asserts at once on a falling supply, bypassing the delay. While reset is asserted, the divider is held in its rising ratio, which gives the hysteresis.
 
 ```
  vdd ─┬───────────────┬──────────────────┬──────────────────────┐
@@ -20,7 +20,7 @@ Eritrip is a microwatt brown-out and power-on-reset monitor for the 1.8 V analog
          └────────────────────────────────────────┘
 ```
 
-The comparator and the bias core with the reference are drawn in Magic and simulated from their extracted layouts. The divider and the delay stay schematics.
+The comparator and the bias core with the reference are drawn in Magic and simulated from their extracted layouts. The divider, the delay and the reference filter stay schematics.
 
 The datasheet is `doc/datasheet.md` (made by `make datasheet` from the committed tables of `make datasheet-runs`). The threshold and false-trip model is described in `doc/model.rst`, the trim procedure in `doc/trim.rst`, the comparator's derivation in `doc/porting_note.rst`, the review findings in `doc/design_review.rst` and the design's failures and fixes in `doc/design_notes.rst`.
 
@@ -130,7 +130,7 @@ The false state is listed here as a miss of this run (`signoff sim signoff/eritr
 
 | Path | Contents |
 |---|---|
-| `xschem/` | the four leaf cells as xschem schematics (eritrip_biasref, eritrip_comparator, eritrip_divider, eritrip_delay); their first versions, and the merge of the first release's bias and reference cells into eritrip_biasref, were typed out by short scripts that were not kept, and the .sch files are the sources, edited directly |
+| `xschem/` | the leaf cells as xschem schematics (eritrip_biasref, eritrip_comparator, eritrip_divider, eritrip_delay, eritrip_vref_filter); their first versions, and the merge of the first release's bias and reference cells into eritrip_biasref, were typed out by short scripts that were not kept, and the .sch files are the sources, edited directly |
 | `spice/eritrip.spice` | the top level, hand-written SPICE |
 | `layout/` | the Magic Tcl scripts of the drawn cells, and `png.py`, which draws the pictures in `doc/` |
 | `benches/` | one ngspice deck for each testbench of the sign-off configuration, and the model's and the trim search's command benches |
@@ -151,7 +151,7 @@ The false state is listed here as a miss of this run (`signoff sim signoff/eritr
 |---|---|---|---|
 | threshold | power-up, then a fast pass at 2 V/ms locates each edge, and a second run crosses a 55 mV window around each edge at 0.05 V/ms, measured on good; trim code by trim_code | vth_fall, vth_rise, hysteresis | falling_threshold, threshold_sigma, hysteresis |
 | quiescent | power-up, settle past the release delay, average of the supply current over the last 20 us of 1 ms | iq | quiescent_current |
-| dip | settled at 1.8 V, step to 1.35 V with a 1 us edge; trim code by trim_code | assert_time, hold_peak | assert_time, dip_hold |
+| dip | settled at {start_level} (1.8 V), step to {dip_level} (1.35 V) with a 1 us edge; trim code by trim_code | assert_time, hold_peak | assert_time, dip_hold, assert_time_top, assert_time_near, assert_time_code000 |
 | por | ramp from 0 V to vdd in {ramp_time} | rst_peak from vdd = 1.0 V to the later of vdd = 1.47 V and the last rise of good before the final rise of rst_n | por_hold |
 | por_stall | 20 us ramp from 0 V to {stall_level}, held for 1.2 ms | rst_peak from vdd = 1.0 V to the end | por_stall_hold, por_stall_between |
 | ripple | settled at 1.70 V, then 100 mVpp at 10 MHz for 50 us | rst_min over the ripple | ripple_immunity |
