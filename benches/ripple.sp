@@ -23,10 +23,10 @@ cload rst_n 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(rst_n) v(supply) v(xdut.vtap) v(xdut.vref) v(xdut.vbp) v(xdut.xdivider.trim2_top) v(xdut.xdivider.hyst_top)
+save v(vdd) v(rst_n) v(supply) v(xdut.vtap) v(xdut.vref) v(xdut.vref_f) v(xdut.vbp) v(xdut.xdivider.trim2_top) v(xdut.xdivider.hyst_top)
 
 * start from the settled operating point at 1.70 V
 tran 10n 60u
-wrdata ripple.dat v(supply) v(vdd) v(rst_n) v(xdut.vtap) v(xdut.vref) v(xdut.vbp) v(xdut.xdivider.trim2_top) v(xdut.xdivider.hyst_top)
+wrdata ripple.dat v(supply) v(vdd) v(rst_n) v(xdut.vtap) v(xdut.vref) v(xdut.vref_f) v(xdut.vbp) v(xdut.xdivider.trim2_top) v(xdut.xdivider.hyst_top)
 .endc
 .end

@@ -165,4 +165,6 @@ The assert times below come from `signoff sim signoff/eritrip.toml dip --corner 
 
 The filter's own testbench (`make block DECK=benches/blocks/vref_filter.sp CORNER=ff_hot`, schematic) releases uv_hold with a 2 ns edge after power-up. The switch's charge steps vref_f by -0.13, -0.09 and -0.16 mV at tt, ss_cold and ff_hot (-0.4 mV at vdd at most), and the step decays with the filter's time constant. Settled, vref_f sits 0.012, 0.010 and 0.011 mV above vref, which is leakage through 20 MOhm and moves the threshold by 0.03 mV. In the threshold testbench (`signoff sim signoff/eritrip.toml threshold --corner tt,ss_cold,ff_hot --samples 0 -j 2`, extracted core, 0, 27 and 70 C) vth_fall reads 1.4995 to 1.5032 V at tt, 1.4894 to 1.4933 V at ss_cold and 1.5101 to 1.5144 V at ff_hot, about 0.5 mV below the results table's figures before the filter, and the hysteresis 44.45 to 44.98 mV, 0.7 to 0.8 mV more. Leakage and charge injection account for less than a tenth of that shift. The likely cause is the comparator's kick on inn during its slow decision, which the filter now holds for 100 us, and it has not been traced further.
 
+The ripple testbench now takes its input ripple between vtap and vref_f, the comparator's real inputs. It reads 2.11, 2.25 and 1.91 mVpp at tt, ss_cold and ff_hot (`signoff sim signoff/eritrip.toml ripple --corner tt,ss_cold,ff_hot -j 2`), against 1.36, 1.65 and 2.08 mVpp between vtap and vref before the filter, and rst_min stays at 1.6506 V or more.
+
 Steps inside the supply range must not assert reset, and none did in a copy of the dip testbench: 1.98 V to 1.62 V at tt, ss_cold and ff_hot, 1.62 V to 1.98 V at the same corners and 1.8 V to 1.55 V at tt (rst_n stayed at vdd). Neither did a 100 us drift from 1.8 V to 1.52 V at tt or to 1.51 V at ss_cold. A drift from 1.8 V to 1.48 V over 100 us at tt asserted reset 6.8 us after the supply crossed the static threshold (1.503 V), and the 1.8 V to 1.47 V step at ss_cold now asserts in 7.9 us.

@@ -8,7 +8,7 @@ SOURCE = "v(supply)"
 SUPPLY = "v(vdd)"
 RESET = "v(rst_n)"
 TAP = "v(xdut.vtap)"
-REFERENCE = "v(xdut.vref)"
+REFERENCE = "v(xdut.vref_f)"
 ONSET = 0.01
 SETTLE = 1e-6
 

@@ -109,7 +109,8 @@ def ripple_case(name, dips, released=True):
     reset = (1.70 if released else 0.0) * np.ones_like(time)
     for centre, level in dips:
         reset = reset - (1.70 - level) * np.exp(-(((time - centre) / 0.2e-6) ** 2))
-    write(name, {"time": time, "v(supply)": source, "v(vdd)": source, "v(rst_n)": reset})
+    write(name, {"time": time, "v(supply)": source, "v(vdd)": source, "v(rst_n)": reset,
+                 "v(xdut.vref_f)": 0.6 * np.ones_like(time)})
 
 
 def function_case(name, false_release=None, margins=(0.05, 0.05)):
