@@ -163,7 +163,7 @@ The assert times below come from `signoff sim signoff/eritrip.toml dip --corner 
      - 7.70 / 24.52 / 5.21 us
      - 4.82 / 6.13 / 3.80 us
 
-The filter's own testbench (`make block DECK=benches/blocks/vref_filter.sp CORNER=ff_hot`, schematic) releases uv_hold with a 2 ns edge after power-up. The switch's charge steps vref_f by -0.13, -0.09 and -0.16 mV at tt, ss_cold and ff_hot (-0.4 mV at vdd at most), and the step decays with the filter's time constant. Settled, vref_f sits 0.012, 0.010 and 0.011 mV above vref, which is leakage through 20 MOhm and moves the threshold by 0.03 mV. In the threshold testbench (`signoff sim signoff/eritrip.toml threshold --corner tt,ss_cold,ff_hot --samples 0 -j 2`, extracted core, 0, 27 and 70 C) vth_fall reads 1.4995 to 1.5032 V at tt, 1.4894 to 1.4933 V at ss_cold and 1.5101 to 1.5144 V at ff_hot, about 0.5 mV below the results table's figures before the filter, and the hysteresis 44.45 to 44.98 mV, 0.7 to 0.8 mV more. Leakage and charge injection account for less than a tenth of that shift. The likely cause is the comparator's kick on inn during its slow decision, which the filter now holds for 100 us, and it has not been traced further.
+The filter's own testbench (`make block DECK=benches/blocks/vref_filter.sp CORNER=ff_hot`, schematic) releases uv_hold with a 2 ns edge after power-up. The switch's charge steps vref_f by -0.13, -0.09 and -0.16 mV at tt, ss_cold and ff_hot (-0.4 mV at vdd at most), and the step decays with the filter's time constant. Settled, vref_f sits 0.012, 0.010 and 0.011 mV above vref, which is leakage through 20 MOhm and moves the threshold by 0.03 mV. In the threshold testbench (`signoff sim signoff/eritrip.toml threshold --corner tt,ss_cold,ff_hot --samples 0 -j 2`, extracted core, 0, 27 and 70 C) vth_fall reads 1.4995 to 1.5032 V at tt, 1.4894 to 1.4933 V at ss_cold and 1.5101 to 1.5144 V at ff_hot, about 0.5 mV below the results table's figures before the filter, and the hysteresis 44.45 to 44.98 mV, 0.7 to 0.8 mV more. Leakage and charge injection account for less than a tenth of that shift. The likely cause is the comparator's kick on inn during its slow decision, which the filter now holds for 100 us, and it has not been traced further. The model's falling threshold now lies within 0.10, 0.13 and 0.05 mV of the transistors' at tt, ss_cold and ff_hot (model_agreement, against 0.64, 0.71 and 0.52 mV before), and the trim procedure gives 1.5032 V (3'b100), 1.5060 V (3'b101) and 1.4979 V (3'b011) (`signoff sim signoff/eritrip.toml model trim --corner tt,ss_cold,ff_hot --samples 0 -j 2`, run as two commands).
 
 The ripple testbench now takes its input ripple between vtap and vref_f, the comparator's real inputs. It reads 2.11, 2.25 and 1.91 mVpp at tt, ss_cold and ff_hot (`signoff sim signoff/eritrip.toml ripple --corner tt,ss_cold,ff_hot -j 2`), against 1.36, 1.65 and 2.08 mVpp between vtap and vref before the filter, and rst_min stays at 1.6506 V or more.
 
