@@ -25,8 +25,8 @@ rtrim2_low trim2 0 {trim_bit2 > 0.5 ? 1T : 1k}
 
 xdut vdd 0 trim0 trim1 trim2 rst_n eritrip
 
-* hold the divider near its true state while the operating point is solved;
-* unheld, tt with code 3'b111 landed on a false solution with vtap at 5238 V
+* hold the divider near its true state while the operating point is solved,
+* because unheld, tt with code 3'b111 landed on a false solution with vtap at 5238 V
 .ic v(xdut.vtap)={0.4*start_level} v(xdut.xdivider.trim2_top)={0.04*start_level} v(xdut.xdivider.hyst_top)={0.02*start_level}
 
 * start vref and the filter output near 0.6 V, then let both settle to their own level.

@@ -2,7 +2,7 @@
 .include header.spice
 .include ../../xschem/eritrip_biasref.spice
 
-* ramp to 1.98 V, then hold each level for 150 us; back to 1.98 V, then a 1 us step to 1.42 V
+* ramp to 1.98 V and hold each level for 150 us, then return to 1.98 V and step to 1.42 V in 1 us
 vsup sup 0 pwl(0 0 20u 1.98 400u 1.98 401u 1.8 550u 1.8 551u 1.62 700u 1.62 701u 1.45 850u 1.45 851u 1.2 1000u 1.2 1001u 1.0 1150u 1.0
 + 1151u 1.98 1600u 1.98 1601u 1.42 1900u 1.42)
 rsup sup vdd 10
