@@ -11,6 +11,7 @@
 .param drop_level=0
 .param drop_hold=0
 .param drop_start=800u
+.param return_time=20u
 .param t_end={drop_hold > 0 ? drop_start+drop_hold+821u : ramp_time+800u}
 
 * Place the loss past the stop time when there is none, so that the run keeps
@@ -19,9 +20,9 @@
 .param fall_time={drop_hold > 0 ? drop_start : t_end+1u}
 .param held_time={max(drop_hold, 1u)}
 
-* ramp from 0 V, 1 us fall to drop_level, hold, 20 us ramp back, through 10 Ohm
+* ramp from 0 V, 1 us fall to drop_level, hold, ramp back in return_time, through 10 Ohm
 vsupply supply 0 pwl(0 0 {ramp_time} {vdd} {fall_time} {vdd} {fall_time+1u} {drop_level}
-+ {fall_time+1u+held_time} {drop_level} {fall_time+21u+held_time} {vdd})
++ {fall_time+1u+held_time} {drop_level} {fall_time+1u+held_time+return_time} {vdd})
 rsupply supply vdd 10
 
 * nominal trim code 3'b100
