@@ -140,19 +140,6 @@ The delay cell now contains a collapse detector that needs no bias. The memory n
 
 The static trip (clear above half of mem, with mem at its settled level) lies at vdd = 0.80 V at tt, 0.64 V at ss_cold and 1.00 V at ff_hot. In a run with 1 us steps from the corner's supply to 1.62 V and to 1.35 V, clear stayed below 0.6 mV at tt and ff_hot, reset stayed released through the step to 1.62 V, and after the step to 1.35 V, where the comparator asserts, reset was released 264 us (tt) and 137 us (ff_hot) after the supply returned. The figures below come from the por testbench (`signoff sim signoff/eritrip.toml por --corner tt,ss_cold,ff_hot`), with the bias cell and the comparator extracted and the delay and the divider as schematics. The release time is counted from the supply's return through 1.60 V.
 
-Reference recovery after a supply step
---------------------------------------
-
-A fast supply step pulled vref 20 to 41 mV low, and vref took about 100 us to come back. At ss_cold, with a 1 us edge, a step from 1.8 V to 1.47 V asserted reset only after 45.8 us, and two steps from 1.98 V asserted after 25.96 us (to 1.42 V, 70 mV below the threshold) and 24.52 us (to 1.35 V at trim code 3'b000), against at most 10 us. The edge takes about 10 mV of gate drive from vbp and a few mV from vbn and vbg through device capacitances. The bias loop, with about 14 pF on vbp, restores them with a time constant near 30 us, and the reference has no amplifier to hold vref meanwhile. The tap settles within 7 us, and with an ideal 0.5975 V on inn the 1.47 V step asserted in 7.35 us, so neither the tap nor the comparator was the cause. In the reference's supply testbench (schematic), a step from 1.98 V to 1.42 V pulls vref down by 15.8, 18.4 and 13.6 mV at tt, ss_cold and ff_hot, and vref needs 67, 80 and 56 us to come within 1 mV of its final level. In the whole monitor, on the extracted core, the steps from 1.98 V pull vref down by 28 to 35 mV before reset asserts.
-
-The cure is the cell eritrip_vref_filter between vref and the comparator's inn (vref_f). A string of 16 res_xhigh_po units (W = 0.35 um, L = 175 um, 20.5 MOhm) and four 25 um by 25 um MIM capacitors to vss (5 pF) form a low-pass filter with a time constant of about 100 us at tt, 131 us at ss_cold and 77 us at ff_hot with the corners' resistors and capacitors. A transmission gate of pfet_01v8_lvt and nfet_01v8_lvt devices, with its inverter inside the cell, bypasses the string while uv_hold is high. The top level drives uv_hold from rst, so power-up, the rising threshold and the hysteresis see the live vref, and the filter acts only while reset is released. The gate passes 0.6 V from vdd = 1.0 V (136 kOhm at ss_cold, 0 C, mostly through the pfet). The cell draws no static current beyond the leakage of its inverter (about 7 pA at 1.98 V, ff, 70 C).
-
-A cure in the reference was not taken. 10 pF on the bias lines did not help, and a faster bias loop or an amplifier on vref would cost current and a change to the drawn bias cell, while the filter costs no current and about 3500 um2 of resistor and capacitor area.
-
-The dip testbench held vref at 0.6 V while it solved its operating point. With the filter in place, that left vref_f a few mV from vref when the dip began, because the filter follows in 100 us. With vref released but vref_f free, the operating point at tt put the inner nodes of the filter string at up to -10.9 kV and vref_f at 3.3 V, a false solution of the resistor model. The testbench now only starts vref and vref_f at 0.6 V (.nodeset), and at every corner vref_f then sits within 0.022 mV of vref at the dip. The case at ss with low resistors, for which vref was held, runs clean with that change (assert_time 2.90 us, `signoff sim crossings/eritrip_crossings.toml dip --corner ss_res_low`).
-
-The assert times below come from `signoff sim signoff/eritrip.toml dip --corner tt,ss_cold,ff_hot -j 2`, with the comparator and eritrip_biasref extracted and the other cells schematic. Until reset asserted, vref_f fell by at most 10.2 mV, against 35.4 mV for vref. Most of that is the input pair's capacitance coupling the supply edge into inn.
-
 .. list-table::
    :header-rows: 1
 
@@ -194,6 +181,44 @@ The assert times below come from `signoff sim signoff/eritrip.toml dip --corner 
 
 Three further losses were run once at the three corners on copies of the testbench, and each held reset low from vdd = 1.0 V on the return until 100 us past the return (0.4 uV at most) and released after a full delay. A loss of 200 us at 0 V released after 294, 411 and 160 us at tt, ss_cold and ff_hot, with mem still at 1.17 V at the end of the loss at tt. A loss to 0.6 V does not fire the detector, because mem sags to about 1.5 V during the fall, as MPFIRE starts to conduct against MNFIRE and into clear's wiring, and the trip follows mem down. The comparator still asserts at 0.6 V, though, and reset was released after 265, 458 and 138 us (20 us held) and 264, 442 and 137 us (2 us held), close to the delays after the 1.35 V dip. A loss 50 us after good's last rise at power-up, in the middle of the release delay, released after 289 to 294 us at tt, 485 to 495 us at ss_cold and 150 to 160 us at ff_hot for the four drops of the row. por_hold, bias_startup, startup_off and function read as before (0.39 uV at most, 1.030 to 1.040 on the 20 us ramp, 0.045 nA at most, 0 errors at tt and ss_cold), and eritrip_biasref with MNCLD and its clear port passes its own DRC, LVS and reference row (79,684 um2).
 
+Reference recovery after a supply step
+--------------------------------------
+
+A fast supply step pulled vref 20 to 41 mV low, and vref took about 100 us to come back. At ss_cold, with a 1 us edge, a step from 1.8 V to 1.47 V asserted reset only after 45.8 us, and two steps from 1.98 V asserted after 25.96 us (to 1.42 V, 70 mV below the threshold) and 24.52 us (to 1.35 V at trim code 3'b000), against at most 10 us. The edge takes about 10 mV of gate drive from vbp and a few mV from vbn and vbg through device capacitances. The bias loop, with about 14 pF on vbp, restores them with a time constant near 30 us, and the reference has no amplifier to hold vref meanwhile. The tap settles within 7 us, and with an ideal 0.5975 V on inn the 1.47 V step asserted in 7.35 us, so neither the tap nor the comparator was the cause. In the reference's supply testbench (schematic), a step from 1.98 V to 1.42 V pulls vref down by 15.8, 18.4 and 13.6 mV at tt, ss_cold and ff_hot, and vref needs 67, 80 and 56 us to come within 1 mV of its final level. In the whole monitor, on the extracted core, the steps from 1.98 V pull vref down by 28 to 35 mV before reset asserts.
+
+The cure is the cell eritrip_vref_filter between vref and the comparator's inn (vref_f). A string of 16 res_xhigh_po units (W = 0.35 um, L = 175 um, 20.5 MOhm) and four 25 um by 25 um MIM capacitors to vss (5 pF) form a low-pass filter with a time constant of about 100 us at tt, 131 us at ss_cold and 77 us at ff_hot with the corners' resistors and capacitors. A transmission gate of pfet_01v8_lvt and nfet_01v8_lvt devices, with its inverter inside the cell, bypasses the string while uv_hold is high. The top level drives uv_hold from rst, so power-up, the rising threshold and the hysteresis see the live vref, and the filter acts only while reset is released. The gate passes 0.6 V from vdd = 1.0 V (136 kOhm at ss_cold, 0 C, mostly through the pfet). The cell draws no static current beyond the leakage of its inverter (about 7 pA at 1.98 V, ff, 70 C).
+
+A cure in the reference was not taken. 10 pF on the bias lines did not help, and a faster bias loop or an amplifier on vref would cost current and a change to the drawn bias cell, while the filter costs no current and about 3500 um2 of resistor and capacitor area.
+
+The dip testbench held vref at 0.6 V while it solved its operating point. With the filter in place, that left vref_f a few mV from vref when the dip began, because the filter follows in 100 us. With vref released but vref_f free, the operating point at tt put the inner nodes of the filter string at up to -10.9 kV and vref_f at 3.3 V, a false solution of the resistor model. The testbench now only starts vref and vref_f at 0.6 V (.nodeset), and at every corner vref_f then sits within 0.022 mV of vref at the dip. The case at ss with low resistors, for which vref was held, runs clean with that change (assert_time 2.90 us, `signoff sim crossings/eritrip_crossings.toml dip --corner ss_res_low`).
+
+The assert times below come from `signoff sim signoff/eritrip.toml dip --corner tt,ss_cold,ff_hot -j 2`, with the comparator and eritrip_biasref extracted and the other cells schematic. Until reset asserted, vref_f fell by at most 10.2 mV, against 35.4 mV for vref. Most of that is the input pair's capacitance coupling the supply edge into inn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (step, 1 us edge)
+     - Before, tt / ss_cold / ff_hot
+     - With the filter, tt / ss_cold / ff_hot
+   * - assert_time (1.8 V to 1.35 V)
+     - 3.79 / 4.81 / 3.03 us
+     - 3.21 / 3.99 / 2.60 us
+   * - assert_time_top (1.98 V to 1.35 V)
+     - 4.78 / 6.23 / 3.74 us
+     - 3.89 / 4.86 / 3.11 us
+   * - assert_time_near (1.98 V to 1.42 V)
+     - 7.98 / 25.96 / 5.13 us
+     - 4.65 / 5.93 / 3.68 us
+   * - assert_time_code000 (1.98 V to 1.35 V, 3'b000)
+     - 7.70 / 24.52 / 5.21 us
+     - 4.82 / 6.13 / 3.80 us
+
+The filter's own testbench (`make block DECK=benches/blocks/vref_filter.sp CORNER=ff_hot`, schematic) releases uv_hold with a 2 ns edge after power-up. The switch's charge steps vref_f by -0.13, -0.09 and -0.16 mV at tt, ss_cold and ff_hot (-0.4 mV at vdd at most), and the step decays with the filter's time constant. Settled, vref_f sits 0.012, 0.010 and 0.011 mV above vref, which is leakage through 20 MOhm and moves the threshold by 0.03 mV. In the threshold testbench (`signoff sim signoff/eritrip.toml threshold --corner tt,ss_cold,ff_hot --samples 0 -j 2`, extracted core, 0, 27 and 70 C) vth_fall reads 1.4995 to 1.5032 V at tt, 1.4894 to 1.4933 V at ss_cold and 1.5101 to 1.5144 V at ff_hot, about 0.5 mV below the results table's figures before the filter, and the hysteresis 44.45 to 44.98 mV, 0.7 to 0.8 mV more. Leakage and charge injection account for less than a tenth of that shift. The likely cause is the comparator's kick on inn during its slow decision, which the filter now holds for 100 us, and it has not been traced further. The model's falling threshold now lies within 0.10, 0.13 and 0.05 mV of the transistors' at tt, ss_cold and ff_hot (model_agreement, against 0.64, 0.71 and 0.52 mV before), and the trim procedure gives 1.5032 V (3'b100), 1.5060 V (3'b101) and 1.4979 V (3'b011) (`signoff sim signoff/eritrip.toml model trim --corner tt,ss_cold,ff_hot --samples 0 -j 2`, run as two commands).
+
+The ripple testbench now takes its input ripple between vtap and vref_f, the comparator's real inputs. It reads 2.11, 2.25 and 1.91 mVpp at tt, ss_cold and ff_hot (`signoff sim signoff/eritrip.toml ripple --corner tt,ss_cold,ff_hot -j 2`), against 1.36, 1.65 and 2.08 mVpp between vtap and vref before the filter, and rst_min stays at 1.6506 V or more.
+
+Steps inside the supply range must not assert reset, and none did in a copy of the dip testbench: 1.98 V to 1.62 V at tt, ss_cold and ff_hot, 1.62 V to 1.98 V at the same corners and 1.8 V to 1.55 V at tt (rst_n stayed at vdd). Neither did a 100 us drift from 1.8 V to 1.52 V at tt or to 1.51 V at ss_cold. A drift from 1.8 V to 1.48 V over 100 us at tt asserted reset 6.8 us after the supply crossed the static threshold (1.503 V), and the 1.8 V to 1.47 V step at ss_cold now asserts in 7.9 us.
+
 Divider loads from a drawn unit
 -------------------------------
 
@@ -201,7 +226,7 @@ The divider stays a schematic, and its wire loads were an estimate of 2 fF a nod
 
 The same target draws one unit of each size with Magic's generator (guard ring off), the m1 pads and a 2.5 um m1 lead at each end (half of the jumper to the next unit), and extracts it with capacitance. Magic leaves the resistor body out of its extraction, so the script extracts a copy with the body painted as plain poly and subtracts the ends. The missing capacitance is the drawn total less the model's share, split evenly between the two ends:
 
-========================  ===============  ========
+========================  ===============  ===============
 Per unit, tt              1.41 um unit     5.73 um unit
 ========================  ===============  ===============
 Body, area and fringe     31.6 fF          33.3 fF
@@ -262,25 +287,3 @@ vtap       5.92 V    1065.7 us
 The jump starts at the release of reset (310 us) in the shorted segments, as in the earlier false states. With the drawn-unit loads the same sample runs clean (vth_fall 1.4997 V, hysteresis 43.71 mV), and all 30 samples of seed 8 give figures, with a threshold sigma of 7.11 mV (7.21 mV over 29 samples before). The loads move this sample off the false branch, and they cure nothing, so the check stays.
 
 vntol = 1e-7 cleared the two known false samples, and it costs time. The same run of the threshold testbench at tt, 27 C (run folders of `signoff sim signoff/eritrip.toml threshold --corner tt --samples 0`, rerun with plain ngspice, two at once) took 77.5 s with `.option vntol=1e-7` and 69.6 s without, 11 % more, with 14732 against 14400 Newton iterations in the second pass and the same number of time points. Through the sign-off tool, on a machine shared with other runs, the three temperatures took 164, 88 and 78 s with the option and 143, 69 and 161 s without, which is too noisy to compare. The option is not in the decks, because clean 30-sample runs at several seeds must show that it cures the false states rather than moving them.
-=======
-   * - Row (step, 1 us edge)
-     - Before, tt / ss_cold / ff_hot
-     - With the filter, tt / ss_cold / ff_hot
-   * - assert_time (1.8 V to 1.35 V)
-     - 3.79 / 4.81 / 3.03 us
-     - 3.21 / 3.99 / 2.60 us
-   * - assert_time_top (1.98 V to 1.35 V)
-     - 4.78 / 6.23 / 3.74 us
-     - 3.89 / 4.86 / 3.11 us
-   * - assert_time_near (1.98 V to 1.42 V)
-     - 7.98 / 25.96 / 5.13 us
-     - 4.65 / 5.93 / 3.68 us
-   * - assert_time_code000 (1.98 V to 1.35 V, 3'b000)
-     - 7.70 / 24.52 / 5.21 us
-     - 4.82 / 6.13 / 3.80 us
-
-The filter's own testbench (`make block DECK=benches/blocks/vref_filter.sp CORNER=ff_hot`, schematic) releases uv_hold with a 2 ns edge after power-up. The switch's charge steps vref_f by -0.13, -0.09 and -0.16 mV at tt, ss_cold and ff_hot (-0.4 mV at vdd at most), and the step decays with the filter's time constant. Settled, vref_f sits 0.012, 0.010 and 0.011 mV above vref, which is leakage through 20 MOhm and moves the threshold by 0.03 mV. In the threshold testbench (`signoff sim signoff/eritrip.toml threshold --corner tt,ss_cold,ff_hot --samples 0 -j 2`, extracted core, 0, 27 and 70 C) vth_fall reads 1.4995 to 1.5032 V at tt, 1.4894 to 1.4933 V at ss_cold and 1.5101 to 1.5144 V at ff_hot, about 0.5 mV below the results table's figures before the filter, and the hysteresis 44.45 to 44.98 mV, 0.7 to 0.8 mV more. Leakage and charge injection account for less than a tenth of that shift. The likely cause is the comparator's kick on inn during its slow decision, which the filter now holds for 100 us, and it has not been traced further. The model's falling threshold now lies within 0.10, 0.13 and 0.05 mV of the transistors' at tt, ss_cold and ff_hot (model_agreement, against 0.64, 0.71 and 0.52 mV before), and the trim procedure gives 1.5032 V (3'b100), 1.5060 V (3'b101) and 1.4979 V (3'b011) (`signoff sim signoff/eritrip.toml model trim --corner tt,ss_cold,ff_hot --samples 0 -j 2`, run as two commands).
-
-The ripple testbench now takes its input ripple between vtap and vref_f, the comparator's real inputs. It reads 2.11, 2.25 and 1.91 mVpp at tt, ss_cold and ff_hot (`signoff sim signoff/eritrip.toml ripple --corner tt,ss_cold,ff_hot -j 2`), against 1.36, 1.65 and 2.08 mVpp between vtap and vref before the filter, and rst_min stays at 1.6506 V or more.
-
-Steps inside the supply range must not assert reset, and none did in a copy of the dip testbench: 1.98 V to 1.62 V at tt, ss_cold and ff_hot, 1.62 V to 1.98 V at the same corners and 1.8 V to 1.55 V at tt (rst_n stayed at vdd). Neither did a 100 us drift from 1.8 V to 1.52 V at tt or to 1.51 V at ss_cold. A drift from 1.8 V to 1.48 V over 100 us at tt asserted reset 6.8 us after the supply crossed the static threshold (1.503 V), and the 1.8 V to 1.47 V step at ss_cold now asserts in 7.9 us.
