@@ -92,6 +92,14 @@ divider-loads:
 	  $(PYTHON) scripts/blockbench.py benches/blocks/divider_unit_cap.sp --corner $$corner || exit 1; \
 	done
 
+# divider false states: threshold at tt, function and startup (20 us ramp) at ss_cold, 30 samples at four seeds
+false-states: netlist layout
+	@status=0; for seed in 2 3 7 8; do \
+	  signoff sim signoff/eritrip.toml threshold --corner tt --samples 30 --seed $$seed -j $(JOBS) --out build/false_states/threshold_seed$$seed || status=1; \
+	  signoff sim signoff/eritrip.toml function --corner ss_cold --samples 30 --seed $$seed -j $(JOBS) --out build/false_states/function_seed$$seed || status=1; \
+	  signoff sim signoff/eritrip.toml startup --corner ss_cold --at ramp_time=2e-5 --samples 30 --seed $$seed -j $(JOBS) --out build/false_states/startup_seed$$seed || status=1; \
+	done; exit $$status
+
 # datasheet sweeps into doc/data; about an hour on 2 cores
 datasheet-runs: netlist layout
 	$(PYTHON) scripts/datasheet_runs.py

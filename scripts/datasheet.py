@@ -288,10 +288,19 @@ def characteristics(signoff, sweeps, runs):
 
     signoff_row("Assert time", "1.8 V to 1.35 V step with a 1 us edge, to rst_n below 0.1 V", "assert_time", "us",
                 digits=3)
+    signoff_row("Assert time from the top", "1.98 V to 1.35 V step with a 1 us edge", "assert_time_top", "us",
+                digits=3)
+    signoff_row("Assert time near the threshold", "1.98 V to 1.42 V step with a 1 us edge", "assert_time_near",
+                "us", digits=3)
+    signoff_row("Assert time at the lowest code", "1.98 V to 1.35 V step, trim code 3'b000", "assert_time_code000",
+                "us", digits=3)
     signoff_row("rst_n while the supply rises", "from 1.0 V to the rising threshold, 20 us ramp from 0 V (typical) "
                 "and 1 ms ramp", "por_hold", "uV", scale=1e6, digits=2, stat="max", typical={"ramp_time": 2e-5})
     signoff_row("rst_n while asserted in a dip", "1.35 V dip, from 1 us after assertion", "dip_hold", "nV",
                 scale=1e9, digits=2, stat="max")
+    signoff_row("rst_n after a short power loss", "0 V or 0.3 V for 2 or 20 us, from 1.0 V on the return until "
+                "100 us after 1.60 V", "por_recycle", "uV", scale=1e6, digits=2, stat="max",
+                typical={"drop_level": 0, "drop_hold": 2e-5})
     signoff_row("Lowest rst_n under ripple", "100 mVpp at 10 MHz on 1.70 V", "ripple_immunity", "V", stat="min")
     return rows
 
@@ -354,35 +363,42 @@ def current_plot(current, store):
     return save(figure, "supply_current", store), unmeasured
 
 
-def dip_plot(dips, signoff, store):
+START_LEVELS = (("dip_from_1v62", 1.62, ":"), ("dip_from_1v80", 1.80, "-"), ("dip_from_1v98", 1.98, "--"))
+
+
+def dip_plot(sweeps, signoff, store):
     figure, axis = axes()
-    levels = sorted({row["parameter"].split("=", 1)[1] for row in dips.rows}, key=float, reverse=True)
     limit = spec_limit("assert_time", "max")
     least = 0.0
     unmeasured = []
-    for corner in CORNERS:
-        threshold = signoff.at("falling_threshold", corner, temp=CORNER_TEMPS[corner])[2]
-        points, missing = dips.curve(corner, "dip_level", levels, "assert_time")
-        unmeasured += missing
-        if not points:
-            raise DatasheetError(f"{dips.file}: no assert time measured at {corner}")
-        overdrive = sorted(((threshold - level) * 1e3, time) for level, time in points)
-        axis.plot(*zip(*overdrive), "-", marker="o", color=COLOURS[corner], label=corner)
+    for name, start, style in START_LEVELS:
+        dips = sweeps[name]
+        levels = sorted({row["parameter"].split("=", 1)[1] for row in dips.rows}, key=float, reverse=True)
+        for corner in CORNERS:
+            threshold = signoff.at("falling_threshold", corner, temp=CORNER_TEMPS[corner])[2]
+            points, missing = dips.curve(corner, "dip_level", levels, "assert_time")
+            unmeasured += [(corner, f"start_level = {start:.2f}, {point}", figure_name, note)
+                           for corner, point, figure_name, note in missing]
+            if not points:
+                raise DatasheetError(f"{dips.file}: no assert time measured at {corner}")
+            overdrive = sorted(((threshold - level) * 1e3, time) for level, time in points)
+            axis.plot(*zip(*overdrive), style, marker="o", color=COLOURS[corner],
+                      label=f"{corner}, from {start:.2f} V")
 
-        # least overdrive from which every larger one asserts within the limit
-        within = [drive for index, (drive, _) in enumerate(overdrive)
-                  if all(time <= limit for _, time in overdrive[index:])]
-        if not within:
-            raise DatasheetError(f"{dips.file}: no dip level at {corner} asserts within {limit:g} us")
-        least = max(least, within[0])
+            # least overdrive from which every larger one asserts within the limit
+            within = [drive for index, (drive, _) in enumerate(overdrive)
+                      if all(time <= limit for _, time in overdrive[index:])]
+            if not within:
+                raise DatasheetError(f"{dips.file}: no dip level at {corner} asserts within {limit:g} us")
+            least = max(least, within[0])
     axis.set_xscale("log")
     axis.set_xticks([20, 30, 50, 100, 200, 300])
     axis.xaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
     axis.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axis.set_xlabel("Overdrive, falling threshold minus dip level (mV)")
     axis.set_ylabel("Assert time (us)")
-    axis.set_title("Assert time against overdrive, 1.8 V step down with a 1 us edge")
-    axis.legend()
+    axis.set_title("Assert time against overdrive, steps down with a 1 us edge")
+    axis.legend(fontsize="x-small", ncol=3)
     return save(figure, "assert_time", store), unmeasured, least, limit
 
 
@@ -421,7 +437,8 @@ def ripple_plot(model, store):
 
 
 def main():
-    sweeps = {name: Sweep(name) for name in ("threshold_temp", "threshold_trim", "quiescent_vdd", "dip_level")}
+    sweeps = {name: Sweep(name) for name in ("threshold_temp", "threshold_trim", "quiescent_vdd",
+                                          *(name for name, _, _ in START_LEVELS))}
     model = Sweep("model")
     signoff = SignoffValues()
     for name in LAYOUTS:
@@ -439,7 +456,7 @@ def main():
     threshold_png = threshold_plot(sweeps["threshold_temp"], store)
     trim_png = trim_plot(sweeps["threshold_trim"], store)
     current_png, current_missing = current_plot(sweeps["quiescent_vdd"], store)
-    dip_png, dip_missing, least_overdrive, assert_limit = dip_plot(sweeps["dip_level"], signoff, store)
+    dip_png, dip_missing, least_overdrive, assert_limit = dip_plot(sweeps, signoff, store)
     drift = temperature_drift(sweeps["threshold_temp"])
     ripple_png, silent = ripple_plot(model, store)
     label = {sweep.file: runs.label(sweep.command, sweep.source, sweep.file) for sweep in (*sweeps.values(), model)}
@@ -564,21 +581,26 @@ def main():
     lines += [
         f"![Assert time against overdrive]({dip_png})",
         "",
-        caption(4, "Assert time after a step from 1.8 V to the dip level with a 1 us edge, against the overdrive "
-                "below the corner's falling threshold (at 27, 0 and 70 C, from the sign-off table).",
-                sweeps["dip_level"].file),
+        (f"Figure 4. Assert time after a step from 1.62 V (dotted), 1.8 V (solid) and 1.98 V (dashed) to the "
+         "dip level with a 1 us edge, against the overdrive below the corner's falling threshold (at 27, 0 and "
+         "70 C, from the sign-off table). From "
+         + ", ".join(f"{sweeps[name].file} ({sweeps[name].source}, run {label[sweeps[name].file]})"
+                     for name, _, _ in START_LEVELS)
+         + f". Generated by {GENERATOR}."),
         "",
-        f"Reset is asserted within {assert_limit:g} us at every corner once the supply falls at least "
-        f"{least_overdrive:.0f} mV below the falling threshold. Smaller dips take longer.",
+        f"Reset is asserted within {assert_limit:g} us at every corner, from every start level, once the supply "
+        f"falls at least {least_overdrive:.0f} mV below the falling threshold. Smaller dips take longer.",
         "",
     ]
     for corner, point, _, _ in dip_missing:
-        level = float(point.split("=")[1])
+        start = float(point.split(",")[0].split("=")[1])
+        level = float(point.split("=")[-1])
         threshold = signoff.at("falling_threshold", corner, temp=CORNER_TEMPS[corner])[2]
         lines += [
-            f"At {corner}, a dip to {level:.2f} V ({(threshold - level) * 1e3:.0f} mV below the falling "
-            "threshold) left reset released for the whole 39 us that the testbench holds the dip. You should "
-            "not rely on an assertion within that time when the supply stays this close to the threshold.",
+            f"At {corner}, a step from {start:.2f} V to {level:.2f} V ({(threshold - level) * 1e3:.0f} mV below "
+            "the falling threshold) left reset released for the whole 39 us that the testbench holds the dip. "
+            "You should not rely on an assertion within that time when the supply stays this close to the "
+            "threshold.",
             "",
         ]
     lines += [

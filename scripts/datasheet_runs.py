@@ -64,7 +64,12 @@ SWEEPS = [
     Sweep("threshold_trim", "threshold", ("tt",), ("trim_code", [str(code) for code in range(8)]),
           ["vth_fall", "vth_rise", "hysteresis"], samples=False, fixed={"temp": "27"}),
     Sweep("quiescent_vdd", "quiescent", CORNERS, ("vdd", VDD_STEPS), ["iq"]),
-    Sweep("dip_level", "dip", CORNERS, ("dip_level", DIP_LEVELS), ["assert_time", "hold_peak"]),
+    Sweep("dip_from_1v62", "dip", CORNERS, ("dip_level", DIP_LEVELS), ["assert_time", "hold_peak"],
+          fixed={"start_level": "1.62"}),
+    Sweep("dip_from_1v80", "dip", CORNERS, ("dip_level", DIP_LEVELS), ["assert_time", "hold_peak"],
+          fixed={"start_level": "1.80"}),
+    Sweep("dip_from_1v98", "dip", CORNERS, ("dip_level", DIP_LEVELS), ["assert_time", "hold_peak"],
+          fixed={"start_level": "1.98"}),
     Sweep("model", "model", CORNERS, source="model"),
 ]
 

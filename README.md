@@ -10,14 +10,19 @@ Eritrip is a microwatt brown-out and power-on-reset monitor for the 1.8 V analog
  │ trim[2:0]│       │            ├─bad─►│ starved charge,     │ │
  │ hyst  ◄──┼──┐    │            │      │ Schmitt trigger,    │ │
  └──────────┘  │ ┌─►│-           │      │ good AND ready AND  │ │
-               │ │  └─────▲──────┘      │ delayed             │ │
-               └─┼────────┼─────── rst ─┤                     │ │
-            vref │        │ vbp         └───▲────────▲────────┘ │
-         ┌───────┴────────┴───────────────────┴──┐     │ ready    │
-         │ bias core and reference (one cell):    ├─────┘          │
-         │ beta multiplier, start-up, ready,      │                │
-         │ pnp pair, R1 R2                        ├────────────────┘
-         └────────────────────────────────────────┘
+               │ │  └─────▲──────┘      │ delayed, collapse   │ │
+               │ │ vref_f │ vbp         │ detector            │ │
+               │ └───────┐└──────┐      └─┬──▲────────▲────┬──┘ │
+               │ ┌───────┴─────┐ │        │  │        │    │    │
+               ├►│ vref filter │ │   rst  │  │        │    │    │
+               │ └───────▲─────┘ │        │  │        │    │    │
+               └─────────┼───────┼────────┘  │ vbp    │    │    │
+                    vref │       │           │  ready │    │    │
+         ┌───────────────┴───────┴───────────┴──┐     │    │    │
+         │ bias core and reference (one cell):  ├─────┘    │    │
+         │ beta multiplier, start-up, ready,    │◄─ clear ─┘    │
+         │ pnp pair, R1 R2                      ├───────────────┘
+         └──────────────────────────────────────┘
 ```
 
 The comparator and the bias core with the reference are drawn in Magic and simulated from their extracted layouts. The divider, the delay and the reference filter stay schematics.
