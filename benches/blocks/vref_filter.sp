@@ -10,7 +10,7 @@ rsup sup vdd 10
 vhold uv_hold 0 pwl(0 0 20u {vdd} 400u {vdd} 400.002u 0 1500u 0)
 
 * reference, filter and the comparator that it feeds, inp at 0.4 vdd
-xcore vdd vdd 0 vbp ready vref vdd 0 eritrip_biasref
+xcore vdd vdd 0 vbp ready vref vdd 0 0 eritrip_biasref
 xfilter vdd 0 vref uv_hold vref_f eritrip_vref_filter
 etap vtap 0 vdd 0 0.4
 xcomparator vdd 0 vbp vtap vref_f good bad eritrip_comparator
