@@ -64,12 +64,13 @@ SWEEPS = [
     Sweep("threshold_trim", "threshold", ("tt",), ("trim_code", [str(code) for code in range(8)]),
           ["vth_fall", "vth_rise", "hysteresis"], samples=False, fixed={"temp": "27"}),
     Sweep("quiescent_vdd", "quiescent", CORNERS, ("vdd", VDD_STEPS), ["iq"]),
+    # hold the code at 3'b100, or the dip testbench also runs its code 3'b000 row at every point
     Sweep("dip_from_1v62", "dip", CORNERS, ("dip_level", DIP_LEVELS), ["assert_time", "hold_peak"],
-          fixed={"start_level": "1.62"}),
+          fixed={"start_level": "1.62", "trim_code": "4"}),
     Sweep("dip_from_1v80", "dip", CORNERS, ("dip_level", DIP_LEVELS), ["assert_time", "hold_peak"],
-          fixed={"start_level": "1.80"}),
+          fixed={"start_level": "1.80", "trim_code": "4"}),
     Sweep("dip_from_1v98", "dip", CORNERS, ("dip_level", DIP_LEVELS), ["assert_time", "hold_peak"],
-          fixed={"start_level": "1.98"}),
+          fixed={"start_level": "1.98", "trim_code": "4"}),
     Sweep("model", "model", CORNERS, source="model"),
 ]
 
