@@ -138,7 +138,7 @@ With the monitor powered and released, the supply was dropped in 1 us to 0 V or 
 
 The delay cell now contains a collapse detector that needs no bias. The memory node mem (a 0.3 pF MIM capacitor, CMEM) is charged from vdd through the diode-connected MPMEM, whose n-well is on mem, so that mem keeps the supply's recent level when vdd collapses. An n-well on vdd would clamp mem one junction drop above vdd. The fire stage, MPFIRE (source and n-well on mem, gate on vdd) against the long MNFIRE (gate on vdd), drives clear towards mem once vdd has fallen to about half of mem, and holds clear at vss while vdd is up. clear drives MNCLR, which empties the ramp, and MNCLD in the bias cell, which empties det. On the return det is low, so kick is high, ready stays low and holds the delay and rst_n, and the start-up branch fires again as at a first power-up. The release delay then runs in full from an empty ramp. Once settled, mem sits within a few millivolts of vdd and MPFIRE's gate is at its source, so the detector draws only MPFIRE's leakage, about 13 pA at tt and at ff_hot (settled_current of the delay's block testbench 0.300 nA at tt, against 0.287 nA without the detector). iq reads 0.847 uA at tt, as before. At a first power-up mem starts at 0 V and clear never rises.
 
-The static trip (clear above half of mem, with mem at its settled level) lies at vdd = 0.80 V at tt, 0.64 V at ss_cold and 1.00 V at ff_hot. In a run with 1 us steps from the corner's supply to 1.62 V and to 1.35 V, clear stayed below 0.6 mV at tt and ff_hot, reset stayed released through the step to 1.62 V, and after the step to 1.35 V, where the comparator asserts, reset was released 264 us (tt) and 137 us (ff_hot) after the supply returned. The figures below come from the por testbench (`signoff sim signoff/eritrip.toml por --corner tt,ss_cold,ff_hot`), with the bias cell and the comparator extracted and the delay and the divider as schematics. The release time is counted from the supply's return through 1.60 V.
+The static trip (clear above half of mem, with mem at its settled level) lies at vdd = 0.80 V at tt, 0.64 V at ss_cold and 1.00 V at ff_hot. In a run with 1 us steps from the corner's supply to 1.62 V and to 1.35 V, clear stayed below 0.6 mV at tt and ff_hot, reset stayed released through the step to 1.62 V, and after the step to 1.35 V, where the comparator asserts, reset was released 264 us (tt) and 137 us (ff_hot) after the supply returned. The figures below come from the por testbench in the sign-off run of the CI job of commit e5a1a9b, with the vref filter and the divider's drawn-unit loads in place, the bias cell and the comparator extracted and the other cells as schematics. The release time is counted from the supply's return through 1.60 V. The further losses in the paragraph after the table were run on the design before the filter and the loads were merged.
 
 .. list-table::
    :header-rows: 1
@@ -154,30 +154,30 @@ The static trip (clear above half of mem, with mem at its settled level) lies at
      - 0.36 uV
      - 0.39 uV
      - 0.35 uV
-     - 290 us
-     - 495 us
-     - 156 us
+     - 297 us
+     - 520 us
+     - 160 us
    * - 0 V, 20 us
      - 0.36 uV
      - 0.39 uV
      - 0.35 uV
-     - 294 us
-     - 485 us
-     - 160 us
+     - 297 us
+     - 400 us
+     - 169 us
    * - 0.3 V, 2 us
      - 0.30 uV
      - 0.31 uV
-     - 0.31 uV
-     - 291 us
-     - 494 us
-     - 152 us
+     - 0.30 uV
+     - 306 us
+     - 524 us
+     - 158 us
    * - 0.3 V, 20 us
      - 0.30 uV
      - 0.31 uV
-     - 0.31 uV
-     - 289 us
-     - 493 us
-     - 150 us
+     - 0.37 uV
+     - 299 us
+     - 517 us
+     - 130 us
 
 Three further losses were run once at the three corners on copies of the testbench, and each held reset low from vdd = 1.0 V on the return until 100 us past the return (0.4 uV at most) and released after a full delay. A loss of 200 us at 0 V released after 294, 411 and 160 us at tt, ss_cold and ff_hot, with mem still at 1.17 V at the end of the loss at tt. A loss to 0.6 V does not fire the detector, because mem sags to about 1.5 V during the fall, as MPFIRE starts to conduct against MNFIRE and into clear's wiring, and the trip follows mem down. The comparator still asserts at 0.6 V, though, and reset was released after 265, 458 and 138 us (20 us held) and 264, 442 and 137 us (2 us held), close to the delays after the 1.35 V dip. A loss 50 us after good's last rise at power-up, in the middle of the release delay, released after 289 to 294 us at tt, 485 to 495 us at ss_cold and 150 to 160 us at ff_hot for the four drops of the row. por_hold, bias_startup, startup_off and function read as before (0.39 uV at most, 1.030 to 1.040 on the 20 us ramp, 0.045 nA at most, 0 errors at tt and ss_cold), and eritrip_biasref with MNCLD and its clear port passes its own DRC, LVS and reference row (79,684 um2).
 
@@ -200,20 +200,25 @@ The assert times below come from `signoff sim signoff/eritrip.toml dip --corner 
    * - Row (step, 1 us edge)
      - Before, tt / ss_cold / ff_hot
      - With the filter, tt / ss_cold / ff_hot
+     - With the filter and the divider's drawn-unit loads, CI run of commit e5a1a9b
    * - assert_time (1.8 V to 1.35 V)
      - 3.79 / 4.81 / 3.03 us
      - 3.21 / 3.99 / 2.60 us
+     - 3.46 / 4.28 / 2.82 us
    * - assert_time_top (1.98 V to 1.35 V)
      - 4.78 / 6.23 / 3.74 us
      - 3.89 / 4.86 / 3.11 us
+     - 4.12 / 5.13 / 3.32 us
    * - assert_time_near (1.98 V to 1.42 V)
      - 7.98 / 25.96 / 5.13 us
      - 4.65 / 5.93 / 3.68 us
+     - 4.92 / 6.24 / 3.91 us
    * - assert_time_code000 (1.98 V to 1.35 V, 3'b000)
      - 7.70 / 24.52 / 5.21 us
      - 4.82 / 6.13 / 3.80 us
+     - 5.09 / 6.43 / 4.04 us
 
-The filter's own testbench (`make block DECK=benches/blocks/vref_filter.sp CORNER=ff_hot`, schematic) releases uv_hold with a 2 ns edge after power-up. The switch's charge steps vref_f by -0.13, -0.09 and -0.16 mV at tt, ss_cold and ff_hot (-0.4 mV at vdd at most), and the step decays with the filter's time constant. Settled, vref_f sits 0.012, 0.010 and 0.011 mV above vref, which is leakage through 20 MOhm and moves the threshold by 0.03 mV. In the threshold testbench (`signoff sim signoff/eritrip.toml threshold --corner tt,ss_cold,ff_hot --samples 0 -j 2`, extracted core, 0, 27 and 70 C) vth_fall reads 1.4995 to 1.5032 V at tt, 1.4894 to 1.4933 V at ss_cold and 1.5101 to 1.5144 V at ff_hot, about 0.5 mV below the results table's figures before the filter, and the hysteresis 44.45 to 44.98 mV, 0.7 to 0.8 mV more. Leakage and charge injection account for less than a tenth of that shift. The likely cause is the comparator's kick on inn during its slow decision, which the filter now holds for 100 us, and it has not been traced further. The model's falling threshold now lies within 0.10, 0.13 and 0.05 mV of the transistors' at tt, ss_cold and ff_hot (model_agreement, against 0.64, 0.71 and 0.52 mV before), and the trim procedure gives 1.5032 V (3'b100), 1.5060 V (3'b101) and 1.4979 V (3'b011) (`signoff sim signoff/eritrip.toml model trim --corner tt,ss_cold,ff_hot --samples 0 -j 2`, run as two commands).
+The filter's own testbench (`make block DECK=benches/blocks/vref_filter.sp CORNER=ff_hot`, schematic) releases uv_hold with a 2 ns edge after power-up. The switch's charge steps vref_f by -0.13, -0.09 and -0.16 mV at tt, ss_cold and ff_hot (-0.4 mV at vdd at most), and the step decays with the filter's time constant. Settled, vref_f sits 0.012, 0.010 and 0.011 mV above vref, which is leakage through 20 MOhm and moves the threshold by 0.03 mV. In the threshold testbench (sign-off run of the CI job of commit e5a1a9b, extracted core, 0, 27 and 70 C) vth_fall reads 1.4995 to 1.5032 V at tt, 1.4894 to 1.4933 V at ss_cold and 1.5101 to 1.5144 V at ff_hot, about 0.5 mV below the results table's figures before the filter, and the hysteresis 44.47 to 45.01 mV, 0.7 to 0.8 mV more. Leakage and charge injection account for less than a tenth of that shift. The likely cause is the comparator's kick on inn during its slow decision, which the filter now holds for 100 us, and it has not been traced further. The model's falling threshold now lies within 0.09, 0.11 and 0.04 mV of the transistors' at tt, ss_cold and ff_hot (model_agreement, against 0.64, 0.71 and 0.52 mV before), and the trim procedure gives 1.5032 V (3'b100), 1.5060 V (3'b101) and 1.4979 V (3'b011), in the same CI run.
 
 The ripple testbench now takes its input ripple between vtap and vref_f, the comparator's real inputs. It reads 2.11, 2.25 and 1.91 mVpp at tt, ss_cold and ff_hot (`signoff sim signoff/eritrip.toml ripple --corner tt,ss_cold,ff_hot -j 2`), against 1.36, 1.65 and 2.08 mVpp between vtap and vref before the filter, and rst_min stays at 1.6506 V or more.
 
@@ -236,7 +241,7 @@ Carried by the model      17.8 fF          29.2 fF
 Missing, each end         8.2 fF           5.2 fF
 ========================  ===============  ===============
 
-The schematic's CW loads are now 16.5 fF on a node between two 1.41 um units (upper1 to upper14, lower1 to lower8, and vtap, which had none), 13.4 fF on trim2_top and 10.3 fF on the nodes between 5.73 um units. They are nominal values and do not follow the capacitor corners. The figures below are from `signoff sim signoff/eritrip.toml BENCH`, with the comparator and the bias cell extracted and the divider and the delay from their schematics, before and after the change:
+The schematic's CW loads are now 16.5 fF on a node between two 1.41 um units (upper1 to upper14, lower1 to lower8, and vtap, which had none), 13.4 fF on trim2_top and 10.3 fF on the nodes between 5.73 um units. They are nominal values and do not follow the capacitor corners. The figures below are from `signoff sim signoff/eritrip.toml BENCH`, with the comparator and the bias cell extracted and the divider and the delay from their schematics, before and after the change, on the design before the vref filter and the collapse detector were merged:
 
 ==========================================  ======================  ======================
 Run                                         2 fF loads              Drawn-unit loads
@@ -267,7 +272,7 @@ From 1.98 V              2 fF loads       Drawn-unit loads
 3'b100, ff_hot           3.74 us          4.01 us
 =======================  ===============  ================
 
-The cause is the reference, not the divider. The 0.63 V step pulls vref down from 598.5 to 557.5 mV (from 1.8 V it falls to 568.8 mV), and vref recovers over tens of microseconds. The tap settles at 563.5 mV, so the comparator only decides once vref climbs back past it, 18 us after the edge. A filter on vref, or more margin at code 3'b000, must cover this case, and the dip testbench should also start from the top of the supply range.
+The cause is the reference, not the divider. The 0.63 V step pulls vref down from 598.5 to 557.5 mV (from 1.8 V it falls to 568.8 mV), and vref recovers over tens of microseconds. The tap settles at 563.5 mV, so the comparator only decides once vref climbs back past it, 18 us after the edge. The vref filter covers this case (the note on the reference's recovery above), and the dip testbench now also starts from 1.98 V: assert_time_code000 reads 5.09, 6.43 and 4.04 us at tt, ss_cold and ff_hot in the CI run of commit e5a1a9b, with the drawn-unit loads and the filter.
 
 False states in the threshold testbench's first pass
 ----------------------------------------------------
@@ -287,3 +292,19 @@ vtap       5.92 V    1065.7 us
 The jump starts at the release of reset (310 us) in the shorted segments, as in the earlier false states. With the drawn-unit loads the same sample runs clean (vth_fall 1.4997 V, hysteresis 43.71 mV), and all 30 samples of seed 8 give figures, with a threshold sigma of 7.11 mV (7.21 mV over 29 samples before). The loads move this sample off the false branch, and they cure nothing, so the check stays.
 
 vntol = 1e-7 cleared the two known false samples, and it costs time. The same run of the threshold testbench at tt, 27 C (run folders of `signoff sim signoff/eritrip.toml threshold --corner tt --samples 0`, rerun with plain ngspice, two at once) took 77.5 s with `.option vntol=1e-7` and 69.6 s without, 11 % more, with 14732 against 14400 Newton iterations in the second pass and the same number of time points. Through the sign-off tool, on a machine shared with other runs, the three temperatures took 164, 88 and 78 s with the option and 143, 69 and 161 s without, which is too noisy to compare. The option is not in the decks, because clean 30-sample runs at several seeds must show that it cures the false states rather than moving them.
+
+vntol did not clear the false states
+------------------------------------
+
+Every testbench was given vntol = 1e-7 on a branch of the decks, and the runs of `make false-states` were started on it (30 samples a seed: threshold at tt, function and startup with the 20 us ramp at ss_cold). Seed 2 ran clean in all three testbenches (threshold_sigma 7.01 mV, function 0 errors with vref_margin at least 24.4 mV, bias_startup 1.028 to 1.032). In seed 3, sample 30022 of the threshold testbench ended its second pass with trim2_top at -0.777 V, and the post script failed the run on the rail check. The same sample without vntol ran clean (vth_fall 1.5062 V, plain ngspice on the run's own deck). vntol therefore moves the false states to other samples rather than curing them, so it is not set in the decks, and the rest of its runs were stopped. The rail checks of every post script and the threshold testbench's check after its first pass stay the guard.
+
+Fast return after a power loss
+------------------------------
+
+The por testbench's supply losses return in 20 us. A return in 1 us after 20 us at 0 V was run once at tt (`signoff sim signoff/eritrip.toml por --corner tt --at drop_level=0 --at drop_hold=2e-5 --at return_time=1e-6`). Without the collapse detector, rst_n stood at 0.51 V for a few tens of nanoseconds as vdd passed 1.0 V, because the 1 pF load kept about 0.43 V through the loss, clamped one junction drop above the collapsed supply, and the output stage had not yet turned. With the detector, ready is low from the start of the return, and recycle_peak read 1.1 mV, with reset released 206 us after vdd passed 1.60 V.
+
+Release delay at the first power-up
+-----------------------------------
+
+With the vref filter in place, reset is released at the first power-up on the 20 us ramp 225 us after the ramp starts at tt, against 310 us before, and at ff_hot 107 us after the start, 91 us after the supply passes 1.55 V, which is under the plan's release delay of 100 us. Before the filter, vref overshot to 0.82 V at tt during the bias start-up, above vtap, so good was low from 24 to 50 us and the delay started again after it (por testbench at tt on the design without the filter). The filter's capacitor, which hangs on vref through the bypass while reset is asserted, slows vref, which now peaks at 0.634 V, below vtap, so the delay runs from the first rise of good and ready at about 17 us. The start-up also drives the delay's charging current above its settled value, which shortens the first delay against the 137 us after a dip at ff_hot. At the release vref is within 0.5 mV of its final level at tt and ss_cold and 7 mV above it at ff_hot, so the threshold errs high and reset is not released early for the threshold's sake. The figure stays on the pending list. A charge that starts only once the bias has settled, or a longer delay, would restore the margin.
+

@@ -34,7 +34,7 @@ vth_rise takes k_rise and the rising offset and lag, and the hysteresis is their
 Spread
 ------
 
-A shift d of the comparator's input difference moves the threshold by d / (k - s), and a relative error e of the ratio moves k by e k, so ``sigma_vth = sqrt(sigma_vref^2 + sigma_vos^2 + (k vth sigma_ratio)^2) / (k - s)``. The three sigmas come from ``make block-mismatch`` (30 fixed seeds at tt), which writes model/block_mismatch.csv: 2.02 mV for vref and 1.47 mV for the comparator's offset, both through the sign-off configuration with the drawn cells extracted, and a relative 8.7e-4 for the divider's falling ratio at the nominal code (schematic). With them the model gives 6.4 mV. The results below were made at commit 8016cdf, when the table still held the schematic figures (2.07 and 1.53 mV), and read 6.6 mV. The threshold testbench's 30 seeded samples gave 5.40 mV in the sign-off run. Thirty samples leave an uncertainty of about 13 % on a sigma, and the seeds of the threshold testbench gave 5 to 7 mV (README), so the two agree within that.
+A shift d of the comparator's input difference moves the threshold by d / (k - s), and a relative error e of the ratio moves k by e k, so ``sigma_vth = sqrt(sigma_vref^2 + sigma_vos^2 + (k vth sigma_ratio)^2) / (k - s)``. The three sigmas come from ``make block-mismatch`` (30 fixed seeds at tt), which writes model/block_mismatch.csv: 2.02 mV for vref and 1.47 mV for the comparator's offset, both through the sign-off configuration with the drawn cells extracted, and a relative 8.7e-4 for the divider's falling ratio at the nominal code (schematic). With them the model gives 6.4 mV (the results below). The threshold testbench's 30 seeded samples gave 8.52 mV in the same CI run. In that run the reference's own mismatch row read 2.48 mV, because the cells added in release 0.4 change the order in which the samples are drawn, and with 2.48 mV in place of 2.02 mV the model's equation gives 7.3 mV. Thirty samples leave an uncertainty of about 13 % on a sigma, and the seeds of the threshold testbench scatter as the README gives, so the model and the transistors agree within that. The table model/block_mismatch.csv was not rewritten in release 0.4.
 
 Noise
 -----
@@ -51,7 +51,7 @@ A supply sine of peak amplitude a reaches the tap through the divider and its fi
 Results
 -------
 
-From the model bench at each corner, commit 8016cdf (figures in mV unless a unit is given):
+From the model bench at each corner in the sign-off run of the CI job of commit e5a1a9b (figures in mV unless a unit is given):
 
 .. list-table::
    :header-rows: 1
@@ -66,17 +66,17 @@ From the model bench at each corner, commit 8016cdf (figures in mV unless a unit
      - 1.4893 V
      - 1.5143 V
    * - vth_fall, transistors (threshold testbench at the corner's temperature, extracted)
-     - 1.5037 V
-     - 1.4900 V
-     - 1.5149 V
+     - 1.5032 V
+     - 1.4894 V
+     - 1.5144 V
    * - model_agreement (at most 8 mV)
-     - 0.64
-     - 0.71
-     - 0.52
+     - 0.09
+     - 0.11
+     - 0.04
    * - vth_rise, model and transistors
-     - 1.5486 and 1.5476 V
-     - 1.5349 and 1.5341 V
-     - 1.5596 and 1.5587 V
+     - 1.5486 and 1.5479 V
+     - 1.5349 and 1.5343 V
+     - 1.5596 and 1.5590 V
    * - vref0
      - 602.85
      - 597.57
@@ -88,7 +88,7 @@ From the model bench at each corner, commit 8016cdf (figures in mV unless a unit
    * - vos_fall and vlag_fall
      - -0.86 and -0.46
      - -0.98 and -0.56
-     - -0.80 and -0.37
+     - -0.81 and -0.37
    * - trim steps
      - 14.5 to 18.0
      - 14.4 to 17.9
@@ -98,28 +98,32 @@ From the model bench at each corner, commit 8016cdf (figures in mV unless a unit
      - -61.0 to +51.8
      - -61.9 to +52.5
    * - threshold sigma
-     - 6.60
-     - 6.61
-     - 6.60
+     - 6.40
+     - 6.40
+     - 6.40
    * - noise at the input (reference, comparator, tap), uV rms
-     - 86, 124, 43
-     - 78, 109, 36
-     - 105, 144, 53
+     - 86, 124, 40
+     - 78, 109, 34
+     - 105, 144, 50
    * - noise at the input, total, and at vdd, uV rms
-     - 157 and 394
-     - 139 and 349
-     - 186 and 467
+     - 156 and 392
+     - 139 and 348
+     - 185 and 465
    * - ripple at the input for 100 mVpp at 10 MHz, mVpp
-     - 1.06
-     - 0.93
-     - 1.16
+     - 0.75
+     - 0.72
+     - 0.78
    * - ripple at the input, transistors (ripple testbench, input_ripple), mVpp
-     - 1.36
-     - 1.65
-     - 2.08
+     - 1.96
+     - 2.10
+     - 1.89
    * - false trips a year at 1.70 V with 100 mVpp at 10 MHz
      - 0
      - 0
      - 0
 
-The transistor row comes from the ripple testbench in the sign-off run of the 2-core CI job (commit 582dbe7), which prints the peak-to-peak of vtap - vref over the 10 MHz ripple, less its slow drift. The model's ripple at the inputs is 0.56 to 0.78 times that figure. The model takes its transfer functions at 1.50 V from small-signal runs, while the testbench rides on 1.70 V and includes the comparator's kickback on both inputs, and the difference has not been traced further. At 1.70 V the margin at the input is about 78 mV, some 40 times either ripple figure and some 500 times the noise, so the rate underflows to zero with either. The ripple bench on the whole monitor checks the same case on transistors (ripple_immunity, rst_min at least 1.65 V at every corner). The datasheet plots the chance of a false trip within a year against ripple amplitude at 1.55 V.
+The transistor row of the ripple comes from the ripple testbench of the same run, which prints the peak-to-peak of vtap - vref_f over the 10 MHz ripple, less its slow drift, at the comparator's own inputs behind the vref filter. The model's ripple at the inputs is 0.34 to 0.41 times that figure (0.56 to 0.78 times before the divider's drawn-unit loads and the filter). The model takes its transfer functions at 1.50 V from small-signal runs of the divider and of the reference without the filter, while the testbench rides on 1.70 V and includes the comparator's kickback on both inputs, and the difference has not been traced further. At 1.70 V the margin at the input is about 78 mV, some 40 times either ripple figure and some 500 times the noise, so the rate underflows to zero with either. The ripple bench on the whole monitor checks the same case on transistors (ripple_immunity, rst_min at least 1.65 V at every corner).
+
+The falling threshold on transistors moved 0.5 mV down with the vref filter, and the model, whose comparator runs take vref without the filter, now agrees within 0.04 to 0.11 mV against 0.52 to 0.71 mV before. The filter holds the comparator's reference input for 100 us, so the comparator's kick on that input no longer moves it, which points at that kick as the cause of the earlier difference, and it has not been traced further.
+
+The datasheet plots the chance of a false trip within a year against ripple amplitude at 1.55 V.

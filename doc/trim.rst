@@ -39,11 +39,11 @@ The model bench predicts the trimmed threshold in two ways. ``trimmed`` applies 
      - 1.5059 V (3'b101)
      - 1.4979 V (3'b011)
    * - largest trimmed error over +/- 3 sigma of mismatch, model
-     - 8.4 mV
+     - 8.3 mV
      - 8.9 mV
      - 8.8 mV
 
-These model figures come from the model bench run at each corner on commit 8016cdf. The trim bench on transistors, in the sign-off run of the 2-core CI job of commit 582dbe7 (extracted drawn cells), gave:
+These model figures, and the trim bench on transistors below, come from the sign-off run of the CI job of commit e5a1a9b (extracted drawn cells):
 
 .. list-table::
    :header-rows: 1
@@ -55,36 +55,36 @@ These model figures come from the model bench run at each corner on commit 8016c
      - Code
      - Trimmed
    * - tt
-     - 1.5037 V
-     - 16.75 mV
+     - 1.5032 V
+     - 16.74 mV
      - 3'b100
-     - 1.5037 V
+     - 1.5032 V
    * - ss_cold
-     - 1.4900 V
-     - 16.63 mV
+     - 1.4894 V
+     - 16.62 mV
      - 3'b101
-     - 1.5066 V
+     - 1.5060 V
    * - ff_hot
-     - 1.5149 V
-     - 16.84 mV
-     - 3'b011
-     - 1.4984 V
-   * - tt, sample 1
-     - 1.5106 V
+     - 1.5144 V
      - 16.83 mV
      - 3'b011
-     - 1.4944 V
-   * - tt, sample 2
-     - 1.5122 V
-     - 16.84 mV
+     - 1.4979 V
+   * - tt, sample 1
+     - 1.5193 V
+     - 16.95 mV
      - 3'b011
-     - 1.4957 V
-   * - tt, sample 3
-     - 1.5064 V
-     - 16.73 mV
+     - 1.5029 V
+   * - tt, sample 2
+     - 1.5066 V
+     - 16.82 mV
      - 3'b100
-     - 1.5064 V
+     - 1.5066 V
+   * - tt, sample 3
+     - 1.5007 V
+     - 16.65 mV
+     - 3'b100
+     - 1.5007 V
 
-Every trimmed threshold lies within 1.50 V +/- 6.6 mV, inside the row's +/- 10 mV, and at each corner the model's trimmed threshold and code agree with the transistors' within 0.7 mV. The three samples are few, and the model's +/- 3 sigma residual of about 9 mV is the better guide to the trimmed accuracy of a population.
+Every trimmed threshold lies within 1.50 V +/- 6.6 mV, inside the row's +/- 10 mV, and at each corner the model's trimmed threshold and code agree with the transistors' within 0.2 mV. The three samples are few, and the model's +/- 3 sigma residual of about 9 mV is the better guide to the trimmed accuracy of a population.
 
-Temperature is not trimmed. Over 0 to 70 C the untrimmed falling threshold moves by at most 4.2 mV at any corner (threshold testbench, sign-off run on commit 414ce67, extracted), and that drift adds to the trimmed error once you trim at one temperature. With the model's worst residual of 8.9 mV, a part trimmed at 27 C can reach about 1.50 V +/- 13 mV over temperature by the model.
+Temperature is not trimmed. Over 0 to 70 C the untrimmed falling threshold moves by at most 4.3 mV at any corner (threshold testbench, the same CI run, extracted), and that drift adds to the trimmed error once you trim at one temperature. With the model's worst residual of 8.9 mV, a part trimmed at 27 C can reach about 1.50 V +/- 13 mV over temperature by the model.

@@ -53,32 +53,36 @@ Typical figures are at tt (1.8 V, 27 C unless the condition says otherwise). Min
 
 | Parameter | Condition | Min | Typ | Max | Unit | Netlist | Run |
 |---|---|---|---|---|---|---|---|
-| Falling threshold | trim code 3'b100, 0, 27 and 70 C | 1.49 | 1.504 | 1.515 | V | extracted | R1 |
+| Falling threshold | trim code 3'b100, 0, 27 and 70 C | 1.489 | 1.503 | 1.514 | V | extracted | R1 |
 | Rising threshold | trim code 3'b100, 0 to 70 C, typical at 25 C | 1.534 | 1.548 | 1.559 | V | extracted | R2 |
-| Hysteresis | rising minus falling threshold, 0, 27 and 70 C | 43.7 | 43.9 | 44.2 | mV | extracted | R1 |
-| Threshold mismatch, one sigma | 30 seeded samples, tt |  | 5.4 |  | mV | extracted | R1 |
+| Hysteresis | rising minus falling threshold, 0, 27 and 70 C | 44.5 | 44.7 | 45 | mV | extracted | R1 |
+| Threshold mismatch, one sigma | 30 seeded samples, tt |  | 8.52 |  | mV | extracted | R1 |
 | Trim step | each code to the next, tt | 14.5 | 16.3 | 18.1 | mV | extracted | R3 |
 | Supply current | 1.8 V, 27 C, settled, reset released |  | 0.847 |  | uA | extracted | R1 |
 | Supply current | 1.6 to 2.0 V, reset released | 0.659 | 0.847 | 1.15 | uA | extracted | R4 |
-| Assert time | 1.8 V to 1.35 V step with a 1 us edge, to rst_n below 0.1 V | 3.03 | 3.79 | 4.81 | us | extracted | R1 |
+| Assert time | 1.8 V to 1.35 V step with a 1 us edge, to rst_n below 0.1 V | 2.82 | 3.46 | 4.28 | us | extracted | R1 |
+| Assert time from the top | 1.98 V to 1.35 V step with a 1 us edge | 3.32 | 4.12 | 5.13 | us | extracted | R1 |
+| Assert time near the threshold | 1.98 V to 1.42 V step with a 1 us edge | 3.91 | 4.92 | 6.24 | us | extracted | R1 |
+| Assert time at the lowest code | 1.98 V to 1.35 V step, trim code 3'b000 | 4.04 | 5.09 | 6.43 | us | extracted | R1 |
 | rst_n while the supply rises | from 1.0 V to the rising threshold, 20 us ramp from 0 V (typical) and 1 ms ramp |  | 0.36 | 0.39 | uV | extracted | R1 |
 | rst_n while asserted in a dip | 1.35 V dip, from 1 us after assertion |  | 0.95 | 1.2 | nV | extracted | R1 |
+| rst_n after a short power loss | 0 V or 0.3 V for 2 or 20 us, from 1.0 V on the return until 100 us after 1.60 V |  | 0.36 | 0.39 | uV | extracted | R1 |
 | Lowest rst_n under ripple | 100 mVpp at 10 MHz on 1.70 V | 1.651 | 1.651 |  | V | extracted | R1 |
 
 The threshold and false-trip model takes its parameters from block runs at each corner, through the same netlists, and gives these figures. Its noise is an estimate, which leaves out the thermal noise of the resistors in the reference.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Netlist | Run |
 |---|---|---|---|---|---|---|---|
-| Falling threshold | trim code 3'b100, corner's temperature | 1.489 | 1.503 | 1.514 | V | model | R6 |
-| Rising threshold | trim code 3'b100, corner's temperature | 1.535 | 1.549 | 1.56 | V | model | R6 |
-| Model against transistors | falling threshold, difference | 0.52 | 0.64 | 0.71 | mV | model | R6 |
-| Threshold mismatch, one sigma | from the block mismatch sigmas at tt | 6.6 | 6.6 | 6.61 | mV | model | R6 |
-| Smallest trim step | each code to the next | 14.4 | 14.5 | 14.6 | mV | model | R6 |
-| Largest trim step | each code to the next | 17.9 | 18 | 18.1 | mV | model | R6 |
-| Noise at the comparator input | 1 Hz to 100 MHz, through the first stage's band | 139 | 157 | 186 | uV rms | model | R6 |
-| Noise referred to vdd | 1 Hz to 100 MHz, through the first stage's band | 349 | 394 | 467 | uV rms | model | R6 |
-| Ripple at the comparator input | 100 mVpp at 10 MHz on 1.70 V | 0.927 | 1.06 | 1.16 | mVpp | model | R6 |
-| False trips a year | 100 mVpp at 10 MHz on 1.70 V | 0 | 0 | 0 |  | model | R6 |
+| Falling threshold | trim code 3'b100, corner's temperature | 1.489 | 1.503 | 1.514 | V | model | R8 |
+| Rising threshold | trim code 3'b100, corner's temperature | 1.535 | 1.549 | 1.56 | V | model | R8 |
+| Model against transistors | falling threshold, difference | 0.52 | 0.64 | 0.71 | mV | model | R8 |
+| Threshold mismatch, one sigma | from the block mismatch sigmas at tt | 6.6 | 6.6 | 6.61 | mV | model | R8 |
+| Smallest trim step | each code to the next | 14.4 | 14.5 | 14.6 | mV | model | R8 |
+| Largest trim step | each code to the next | 17.9 | 18 | 18.1 | mV | model | R8 |
+| Noise at the comparator input | 1 Hz to 100 MHz, through the first stage's band | 139 | 157 | 186 | uV rms | model | R8 |
+| Noise referred to vdd | 1 Hz to 100 MHz, through the first stage's band | 349 | 394 | 467 | uV rms | model | R8 |
+| Ripple at the comparator input | 100 mVpp at 10 MHz on 1.70 V | 0.927 | 1.06 | 1.16 | mVpp | model | R8 |
+| False trips a year | 100 mVpp at 10 MHz on 1.70 V | 0 | 0 | 0 |  | model | R8 |
 
 The runs:
 
@@ -88,10 +92,12 @@ The runs:
 | R2 | `signoff sim signoff/eritrip.toml threshold --corner tt,ss_cold,ff_hot --samples 0 --at temp=0,25,50,70 -j 2 --out build/ds/threshold_temp` | extracted | doc/data/threshold_temp.csv |
 | R3 | `signoff sim signoff/eritrip.toml threshold --corner tt --samples 0 --at temp=27 --at trim_code=0,1,2,3,4,5,6,7 -j 2 --out build/ds/threshold_trim` | extracted | doc/data/threshold_trim.csv |
 | R4 | `signoff sim signoff/eritrip.toml quiescent --corner tt,ss_cold,ff_hot --at vdd=1.0,1.1,1.2,1.3,1.4,1.5,1.6,1.7,1.8,1.9,2.0 -j 2 --out build/ds/quiescent_vdd` | extracted | doc/data/quiescent_vdd.csv |
-| R5 | `signoff sim signoff/eritrip.toml dip --corner tt,ss_cold,ff_hot --at dip_level=1.47,1.45,1.42,1.40,1.35,1.30,1.20 -j 2 --out build/ds/dip_level` | extracted | doc/data/dip_level.csv |
-| R6 | `signoff sim signoff/eritrip.toml model --corner tt,ss_cold,ff_hot -j 2 --out build/ds/model` | model | doc/data/model.csv |
+| R5 | `signoff sim signoff/eritrip.toml dip --corner tt,ss_cold,ff_hot --at start_level=1.62 --at trim_code=4 --at dip_level=1.47,1.45,1.42,1.40,1.35,1.30,1.20 -j 2 --out build/ds/dip_from_1v62` | extracted | doc/data/dip_from_1v62.csv |
+| R6 | `signoff sim signoff/eritrip.toml dip --corner tt,ss_cold,ff_hot --at start_level=1.80 --at trim_code=4 --at dip_level=1.47,1.45,1.42,1.40,1.35,1.30,1.20 -j 2 --out build/ds/dip_from_1v80` | extracted | doc/data/dip_from_1v80.csv |
+| R7 | `signoff sim signoff/eritrip.toml dip --corner tt,ss_cold,ff_hot --at start_level=1.98 --at trim_code=4 --at dip_level=1.47,1.45,1.42,1.40,1.35,1.30,1.20 -j 2 --out build/ds/dip_from_1v98` | extracted | doc/data/dip_from_1v98.csv |
+| R8 | `signoff sim signoff/eritrip.toml model --corner tt,ss_cold,ff_hot -j 2 --out build/ds/model` | model | doc/data/model.csv |
 
-The first line of doc/data/signoff_eritrip_values.csv says where its figures come from: copied from build/signoff/eritrip/spec/values.csv after signoff run signoff/eritrip.toml on commit 414ce67, drawn cells extracted. Each of the other tables names the commit of its runs in its first line.
+The first line of doc/data/signoff_eritrip_values.csv says where its figures come from: copied from build/signoff/eritrip/spec/values.csv after signoff run signoff/eritrip.toml in the CI run of commit e5a1a9b (clean clone, 8 cores), drawn cells extracted. Each of the other tables names the commit of its runs in its first line.
 
 ## Curves
 
@@ -113,15 +119,13 @@ The quiescent testbench measures the supply current only while reset is released
 
 ![Assert time against overdrive](datasheet_assert_time.png)
 
-Figure 4. Assert time after a step from 1.8 V to the dip level with a 1 us edge, against the overdrive below the corner's falling threshold (at 27, 0 and 70 C, from the sign-off table). From doc/data/dip_level.csv (extracted, run R5). Generated by scripts/datasheet.py (make datasheet).
+Figure 4. Assert time after a step from 1.62 V (dotted), 1.8 V (solid) and 1.98 V (dashed) to the dip level with a 1 us edge, against the overdrive below the corner's falling threshold (at 27, 0 and 70 C, from the sign-off table). From doc/data/dip_from_1v62.csv (extracted, run R5), doc/data/dip_from_1v80.csv (extracted, run R6), doc/data/dip_from_1v98.csv (extracted, run R7). Generated by scripts/datasheet.py (make datasheet).
 
-Reset is asserted within 10 us at every corner once the supply falls at least 70 mV below the falling threshold. Smaller dips take longer.
-
-At ss_cold, a dip to 1.47 V (20 mV below the falling threshold) left reset released for the whole 39 us that the testbench holds the dip. You should not rely on an assertion within that time when the supply stays this close to the threshold.
+Reset is asserted within 10 us from every start level once the supply falls at least 33 mV (tt), 19 mV (ss_cold) and 44 mV (ff_hot) below the falling threshold, the smallest overdrives of the sweep that stay within the limit. Smaller dips take longer.
 
 ![False trips under ripple](datasheet_ripple_trip.png)
 
-Figure 5. Probability of a false trip within a year against the amplitude of 10 MHz (solid) and 100 kHz (dashed) ripple on a 1.55 V supply. From doc/data/model.csv (model, run R6). Generated by scripts/datasheet.py (make datasheet).
+Figure 5. Probability of a false trip within a year against the amplitude of 10 MHz (solid) and 100 kHz (dashed) ripple on a 1.55 V supply. From doc/data/model.csv (model, run R8). Generated by scripts/datasheet.py (make datasheet).
 
 The model takes the margin at the peak of the ripple for the whole cycle and leaves out the comparator's own filtering, so the curves are an upper bound. A ripple larger than the margin counts as a certain trip.
 
@@ -144,6 +148,7 @@ These items of the sign-off configuration are open, each with its reason as the 
 | Key | Reason |
 |---|---|
 | `eritrip:spec:comparator_offset_sigma` | 1.47 mV over 30 seeded samples at tt on the extracted comparator (1.53 mV on the schematic), against the threshold budget's 1.0 mV; of three recorded attempts (design notes, comparator offset over its budget) the best kept assert_time under 10 us at 1.28 mV on the schematic, but with the doubled bias core its extracted netlist slowed every power-up about sixfold, beyond the CI time, so it was withdrawn; threshold_sigma itself is met |
+| `plan:release_delay_power_up` | the plan's release delay of at least 100 us: at the first power-up on the 20 us ramp at ff_hot, reset is released 91 us after the supply passes 1.55 V (por testbench, CI run of commit e5a1a9b), because the start-up drives the delay's charging current above its settled value and the vref filter removed the overshoot of vref that had restarted the delay; vref is 7 mV above its final level at the release, so the threshold errs high; the release after a dip takes 137 us and after a short power loss 150 us there |
 
 These points of the datasheet sweeps have no figure:
 
@@ -152,4 +157,3 @@ These points of the datasheet sweeps have no figure:
 | tt | vdd = 1.0, 1.1, 1.2, 1.3, 1.4, 1.5 V | iq | measure quiescent: reset not released during the average |
 | ss_cold | vdd = 1.0, 1.1, 1.2, 1.3, 1.4, 1.5 V | iq | measure quiescent: reset not released during the average |
 | ff_hot | vdd = 1.0, 1.1, 1.2, 1.3, 1.4, 1.5 V | iq | measure quiescent: reset not released during the average |
-| ss_cold | dip_level = 1.47 V | assert_time | measure dip: v(rst_n) never falls below 0.1 after 2e-05 s |
