@@ -75,13 +75,13 @@ The threshold and false-trip model takes its parameters from block runs at each 
 |---|---|---|---|---|---|---|---|
 | Falling threshold | trim code 3'b100, corner's temperature | 1.489 | 1.503 | 1.514 | V | model | R8 |
 | Rising threshold | trim code 3'b100, corner's temperature | 1.535 | 1.549 | 1.56 | V | model | R8 |
-| Model against transistors | falling threshold, difference | 0.52 | 0.64 | 0.71 | mV | model | R8 |
-| Threshold mismatch, one sigma | from the block mismatch sigmas at tt | 6.6 | 6.6 | 6.61 | mV | model | R8 |
+| Model against transistors | falling threshold, difference | 0.041 | 0.088 | 0.11 | mV | model | R8 |
+| Threshold mismatch, one sigma | from the block mismatch sigmas at tt | 6.4 | 6.4 | 6.4 | mV | model | R8 |
 | Smallest trim step | each code to the next | 14.4 | 14.5 | 14.6 | mV | model | R8 |
 | Largest trim step | each code to the next | 17.9 | 18 | 18.1 | mV | model | R8 |
-| Noise at the comparator input | 1 Hz to 100 MHz, through the first stage's band | 139 | 157 | 186 | uV rms | model | R8 |
-| Noise referred to vdd | 1 Hz to 100 MHz, through the first stage's band | 349 | 394 | 467 | uV rms | model | R8 |
-| Ripple at the comparator input | 100 mVpp at 10 MHz on 1.70 V | 0.927 | 1.06 | 1.16 | mVpp | model | R8 |
+| Noise at the comparator input | 1 Hz to 100 MHz, through the first stage's band | 139 | 156 | 185 | uV rms | model | R8 |
+| Noise referred to vdd | 1 Hz to 100 MHz, through the first stage's band | 348 | 392 | 465 | uV rms | model | R8 |
+| Ripple at the comparator input | 100 mVpp at 10 MHz on 1.70 V | 0.722 | 0.75 | 0.781 | mVpp | model | R8 |
 | False trips a year | 100 mVpp at 10 MHz on 1.70 V | 0 | 0 | 0 |  | model | R8 |
 
 The runs:
@@ -148,7 +148,7 @@ These items of the sign-off configuration are open, each with its reason as the 
 | Key | Reason |
 |---|---|
 | `eritrip:spec:comparator_offset_sigma` | 1.47 mV over 30 seeded samples at tt on the extracted comparator (1.53 mV on the schematic), against the threshold budget's 1.0 mV; of three recorded attempts (design notes, comparator offset over its budget) the best kept assert_time under 10 us at 1.28 mV on the schematic, but with the doubled bias core its extracted netlist slowed every power-up about sixfold, beyond the CI time, so it was withdrawn; threshold_sigma itself is met |
-| `plan:release_delay_power_up` | the plan's release delay of at least 100 us: at the first power-up on the 20 us ramp at ff_hot, reset is released 91 us after the supply passes 1.55 V (por testbench, CI run of commit e5a1a9b), because the start-up drives the delay's charging current above its settled value and the vref filter removed the overshoot of vref that had restarted the delay; vref is 7 mV above its final level at the release, so the threshold errs high; the release after a dip takes 137 us and after a short power loss 150 us there |
+| `plan:release_delay_power_up` | the plan's release delay of at least 100 us: at the first power-up on the 20 us ramp at ff_hot, reset is released 91 us after the supply passes 1.55 V (por testbench, CI run of commit e5a1a9b), because the start-up drives the delay's charging current above its settled value and the vref filter removed the overshoot of vref that had restarted the delay; vref is 7 mV above its final level at the release, so the threshold errs high; the release after a dip takes 137 us and after a short power loss at least 130 us there |
 
 These points of the datasheet sweeps have no figure:
 
