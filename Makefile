@@ -15,7 +15,7 @@ CORNER ?= tt
 PYTHON ?= python3
 JOBS ?= 2
 
-.PHONY: all deps netlist layout main test lock-copy block rate-check crossings mismatch block-mismatch threshold-seeds divider-loads datasheet datasheet-runs clean
+.PHONY: all deps netlist layout main test lock-copy block rate-check crossings mismatch block-mismatch threshold-seeds false-states divider-loads datasheet datasheet-runs clean
 
 all: netlist layout
 
@@ -31,7 +31,7 @@ build/xschem/%.spice: xschem/%.sch
 # draw the core cells
 layout: $(LAYOUTS)
 
-build/layout/%.mag: layout/%.tcl
+build/layout/%.mag: layout/%.tcl layout/geometry.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $<
 	@test -s $@ || { echo "magic wrote no layout for $*"; exit 1; }

@@ -21,16 +21,7 @@ set out [file join $root build layout]
 file mkdir $out
 cd $out
 
-# Coordinates are in um, rounded to the 5 nm grid.
-proc um {value} {
-    return [format "%.3fum" [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
+source [file join $root layout geometry.tcl]
 
 # Extend the m1 pad of a via1 past the cut along the m1 wire that it lands
 # on (v for a vertical wire, h for a horizontal one), because the rule asks
@@ -54,22 +45,6 @@ proc stub {x y_from y_to} {
     set ext [expr {$y_to > $y_from ? 0.2 : -0.2}]
     rect m1 [expr {$x - 0.13}] $y_from [expr {$x + 0.13}] [expr {$y_to + $ext}]
     via1 $x $y_to
-}
-
-# Read the rectangles of a saved cell, in um, by layer.
-proc read_rects {path} {
-    set rects [dict create]
-    set layer ""
-    set file [open $path]
-    foreach line [split [read $file] "\n"] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} {continue}
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend rects $layer [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] \
-                [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
-        }
-    }
-    close $file
-    return $rects
 }
 
 proc bbox_of {rects {skip {checkpaint comment}}} {
