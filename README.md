@@ -31,45 +31,51 @@ The datasheet is `doc/datasheet.md` (made by `make datasheet` from the committed
 
 ## Results
 
-The extracted figures come from `signoff run signoff/eritrip.toml` on commit 414ce67, in which the comparator and eritrip_biasref are simulated from their extracted layouts and the divider and the delay from their schematics. The schematic figures come from `signoff sim signoff/eritrip.toml BENCHES --schematic` on commit 13ad0f4, the same design, with every cell from its schematic. Later commits add the model, the trim search and the block mismatch testbenches and change no circuit, and the rows that they judge are given from the 2-core CI run of commit 582dbe7 and from `make block-mismatch`, each named in the table. The final 8-core CI run of commit 85c6771 (clean clone, empty HOME) gave the same extracted figures, with the assert times within 0.002 us after the dip testbench's operating-point change, and the same model, trim and block sigma figures. Threshold figures cover 0, 27 and 70 C at each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
+The extracted figures come from the sign-off run of the CI job of commit e5a1a9b (`.ci/run` on a clean clone with an empty HOME, 8 cores), in which the comparator and eritrip_biasref are simulated from their extracted layouts and the divider, the delay and the vref filter from their schematics. The schematic column comes from `signoff sim signoff/eritrip.toml threshold quiescent --corner tt --schematic` on the same commit, for the two rows that the specification sets on the schematic. Threshold figures cover 0, 27 and 70 C at each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
 
-| Row | Limit | Schematic tt | Schematic ss_cold | Schematic ff_hot | Extracted tt | Extracted ss_cold | Extracted ff_hot | Status |
-|---|---|---|---|---|---|---|---|---|
-| falling_threshold | 1.45 to 1.55 V | 1.4968 to 1.5002 V | 1.4886 to 1.4898 V at 27 and 70 C; 0 C stopped (see below) | 1.5080 to 1.5117 V | 1.5001 to 1.5037 V | 1.4900 to 1.4938 V | 1.5107 to 1.5149 V | met, and the 25 mV stretch row too |
-| threshold_sigma | at most 10 mV, 30 seeded samples, tt | 5.64 mV over 29 samples, one stopped (see below) | | | 5.40 mV | | | met |
-| hysteresis | 20 to 60 mV | 44.05 to 44.12 mV | 44.14 to 44.16 mV | 44.07 to 44.14 mV | 43.82 to 43.93 mV | 44.09 to 44.20 mV | 43.68 to 43.88 mV | met |
-| quiescent_current | at most 2.0 uA, tt | 0.848 uA | | | 0.847 uA | | | met, and the 1.0 uA stretch row too |
-| assert_time | at most 10 us | 3.14 us | 3.94 us | 2.55 us | 3.79 us | 4.81 us | 3.03 us | met |
-| por_hold, 20 us and 1 ms ramps | at most 0.1 V | 0.36 uV | 0.39 uV | 0.45 uV | 0.36 uV | 0.39 uV | 0.35 uV | met |
-| ripple_immunity | at least 1.2 V | 1.6507 V | 1.6510 V | 1.6506 V | 1.6507 V | 1.6510 V | 1.6506 V | met |
-| function_typical, function | 0 errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| bias_startup, 20 us ramp | 0.9 to 1.1 | 1.027 | 1.021 | 1.020 | 1.040 | 1.030 | 1.031 | met, and the review's 1.07 too |
-| bias_startup, 1 ms ramp | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.001 | 1.001 | 1.000 | met |
-| startup_off | at most 1 nA | 0.28 pA | 3.3 fA | 0.045 nA | 0.28 pA | 3.3 fA | 0.045 nA | met |
-| por_stall_hold (held at 1.40 V) | at most 0.1 V | 0.28 uV | 0.33 uV | 0.31 uV | 0.28 uV | 0.33 uV | 0.27 uV | met |
-| por_stall_between (held at 1.52 V), tt | at most 0.1 V | 0.30 uV | | | 0.30 uV | | | met |
-| dip_hold | at most 0.1 V | 0.95 nV | 1.2 nV | 1.1 nV | 0.95 nV | 1.2 nV | 1.1 nV | met |
-| porting_cm_headroom, 1.45 V | at least 0.1 V | | 0.311 V | | | 0.312 V | | met |
-| porting_swing, 1.45 V | at least 0.05 V | | 0.137 V | | | 0.136 V | | met |
-| porting_slew_time, 1.45 V | at most 0.5 us | | 0.248 us | | | 0.390 us | | met |
-| porting_reset_hold, 1.0 V | at most 0.1 V | | 13 nV | | | 12 nV | | met |
-| model_agreement | at most 8 mV | | | | 0.64 mV | 0.71 mV | 0.52 mV | met (2-core CI run, commit 582dbe7) |
-| trimmed_threshold | 1.49 to 1.51 V | | | | 1.5037 V (3'b100) | 1.5066 V (3'b101) | 1.4984 V (3'b011) | met (2-core CI run, commit 582dbe7) |
-| trimmed_threshold_mismatch, 3 samples, tt | 1.49 to 1.51 V | | | | 1.4944, 1.4957 and 1.5064 V (3'b011, 3'b011, 3'b100) | | | met (2-core CI run, commit 582dbe7) |
-| vref_sigma, 30 samples, tt | at most 2.6 mV | 2.07 mV (block testbench) | | | 2.02 mV | | | met (make block-mismatch) |
-| comparator_offset_sigma, 30 samples, tt | at most 1.0 mV | 1.53 mV (block testbench) | | | 1.47 mV | | | missed, on the pending list with three recorded attempts (make block-mismatch) |
+| Row | Limit | Extracted tt | Extracted ss_cold | Extracted ff_hot | Schematic tt | Status |
+|---|---|---|---|---|---|---|
+| falling_threshold | 1.45 to 1.55 V | 1.4995 to 1.5032 V | 1.4894 to 1.4933 V | 1.5101 to 1.5144 V | 1.4967 to 1.5001 V | met, and the 25 mV stretch row too |
+| threshold_sigma | at most 10 mV, 30 seeded samples, tt | 8.52 mV | | | 6.46 mV | met |
+| hysteresis | 20 to 60 mV | 44.67 to 44.70 mV | 44.91 to 45.01 mV | 44.47 to 44.59 mV | 44.17 to 44.25 mV | met |
+| quiescent_current | at most 2.0 uA, tt | 0.847 uA | | | 0.848 uA | met, and the 1.0 uA stretch row too |
+| assert_time, 1.8 to 1.35 V | at most 10 us | 3.46 us | 4.28 us | 2.82 us | | met |
+| assert_time_top, 1.98 to 1.35 V | at most 10 us | 4.12 us | 5.13 us | 3.32 us | | met |
+| assert_time_near, 1.98 to 1.42 V | at most 10 us | 4.92 us | 6.24 us | 3.91 us | | met |
+| assert_time_code000, 1.98 to 1.35 V at 3'b000 | at most 10 us | 5.09 us | 6.43 us | 4.04 us | | met |
+| por_hold, 20 us and 1 ms ramps | at most 0.1 V | 0.36 uV | 0.39 uV | 0.35 uV | | met |
+| por_recycle, 0 V and 0.3 V for 2 and 20 us | at most 0.1 V | 0.36 uV | 0.39 uV | 0.37 uV | | met |
+| ripple_immunity | at least 1.2 V | 1.6507 V | 1.6510 V | 1.6506 V | | met |
+| function_typical, function | 0 errors | 0 | 0 | 0 | | met |
+| bias_startup, 20 us ramp | 0.9 to 1.1 | 1.039 | 1.030 | 1.031 | | met, and the review's 1.07 too |
+| bias_startup, 1 ms ramp | 0.9 to 1.1 | 1.001 | 1.001 | 1.000 | | met |
+| startup_off | at most 1 nA | 0.28 pA | 3.3 fA | 0.045 nA | | met |
+| por_stall_hold (held at 1.40 V) | at most 0.1 V | 0.28 uV | 0.33 uV | 0.25 uV | | met |
+| por_stall_between (held at 1.52 V), tt | at most 0.1 V | 0.30 uV | | | | met |
+| dip_hold | at most 0.1 V | 0.95 nV | 1.2 nV | 1.1 nV | | met |
+| porting_cm_headroom, 1.45 V | at least 0.1 V | | 0.312 V | | | met |
+| porting_swing, 1.45 V | at least 0.05 V | | 0.136 V | | | met |
+| porting_slew_time, 1.45 V | at most 0.5 us | | 0.390 us | | | met |
+| porting_reset_hold, 1.0 V | at most 0.1 V | | 12 nV | | | met |
+| model_agreement | at most 8 mV | 0.09 mV | 0.11 mV | 0.04 mV | | met |
+| trimmed_threshold | 1.49 to 1.51 V | 1.5032 V (3'b100) | 1.5060 V (3'b101) | 1.4979 V (3'b011) | | met |
+| trimmed_threshold_mismatch, 3 samples, tt | 1.49 to 1.51 V | 1.5029, 1.5066 and 1.5007 V (3'b011, 3'b100, 3'b100) | | | | met |
+| vref_sigma, 30 samples, tt | at most 2.6 mV | 2.48 mV | | | | met |
+| comparator_offset_sigma, 30 samples, tt | at most 1.0 mV | 1.47 mV | | | | missed, on the pending list with three recorded attempts |
 
-The startup_off, por_stall, dip_hold, porting, trimmed_threshold and block sigma rows are the project's own, from the design review, the porting note, the trim procedure and the threshold budget.
+The assert_time_top, assert_time_near, assert_time_code000, por_recycle, startup_off, por_stall, dip_hold, porting, trimmed_threshold and block sigma rows are the project's own, from the design review, the porting note, the trim procedure and the threshold budget.
 
-The schematic run stopped twice with "timestep too small" in the threshold testbench, at ss_cold, 0 C, and in sample 28 at tt, both in the second pass near the trim switch MSTRIM2, so those rows have no schematic figure there. The extracted runs of the same rows completed. The design notes record the divider's numerical false states.
+threshold_sigma reads 8.52 mV at the configuration's seed, against 5.40 mV on the design of release 0.3. The new cells change the order in which the samples are drawn, and vref_sigma moved from 2.02 to 2.48 mV in the same run although the reference's circuit is unchanged. With that vref figure, the block sigmas give 7.3 mV at vdd (reference 6.2 mV, comparator 3.7 mV, divider 1.3 mV), and the 30-sample estimate scatters by about 13 %.
 
-The function testbench also prints the reset timing. On the extracted core at tt, reset is released 310 us after the start of the power-up ramp, asserts 3.8 us after the start of the 1.35 V dip, and is released 264 us after the supply returns. The release delay after the dip is 137 us at ff_hot and 441 us at ss_cold. The least vref - vtap while the supply is below threshold is 35.8 mV at tt, 30.3 mV at ss_cold and 40.0 mV at ff_hot.
+The function testbench also prints the reset timing. At tt, reset is released 225 us after the start of the power-up ramp, asserts 3.5 us after the start of the 1.35 V dip, and is released 264 us after the supply returns. The release after the dip takes 440 us at ss_cold and 137 us at ff_hot. The least vref - vtap while the supply is below threshold is 36.0 mV at tt, 30.5 mV at ss_cold and 40.0 mV at ff_hot. After a short power loss (por_recycle) reset is released 297 to 306 us after the supply passes 1.60 V at tt, 400 to 524 us at ss_cold and 130 to 169 us at ff_hot (por testbench, same CI run).
 
-The drawn cells' own configurations end in SIGNOFF PASS in the same runs: eritrip_comparator (5,987 um2, decision after a 20 mV step at most 5 us) and eritrip_biasref (79,228 um2, vref from 0.57 to 0.63 V), each with zero DRC errors in KLayout and Magic and an LVS match.
+At the first power-up on the 20 us ramp, reset is released 91 us after the supply passes 1.55 V at ff_hot (107 us after the start of the ramp), less than the plan's release delay of 100 us, and 208 us at tt and 382 us at ss_cold (por testbench, same CI run). The bias start-up drives the delay's charging current above its settled value, and the vref filter's capacitance, which is in circuit through the bypass while reset is asserted, slowed vref's overshoot, which had pulled good low and restarted the delay before (310 us at tt, where vref reached 0.82 V and good was low from 24 to 50 us in the por testbench without the filter, design notes). vref is within 0.5 mV of its final level at the release at tt and ss_cold, and 7 mV above it at ff_hot, which raises the threshold, so the release does not come early for the threshold. The figure stands on the pending list.
+
+The drawn cells' own configurations end in SIGNOFF PASS in the same run: eritrip_comparator (5,987 um2, decision after a 20 mV step at most 5 us) and eritrip_biasref (79,684 um2, vref from 0.57 to 0.63 V), each with zero DRC errors in KLayout and Magic and an LVS match.
 
 ### Release run
 
-`signoff run signoff/eritrip.toml --release` was run once outside CI, started on commit c65c8eb (the design of the results table), on 6 of the machine's 8 cores, in 25.7 minutes. Its verdict is SIGNOFF FAIL: the release bars allow nothing open, and comparator_offset_sigma (1.47 mV against the threshold budget's 1.0 mV) stands on the pending list. The other 22 rows of the whole monitor were met, and all three planted faults were caught.
+`signoff run signoff/eritrip.toml --release` was run once outside CI, started on commit c65c8eb (the design of release 0.3, not rerun on this release's design), on 6 of the machine's 8 cores, in 25.7 minutes. Its verdict is SIGNOFF FAIL: the release bars allow nothing open, and comparator_offset_sigma (1.47 mV against the threshold budget's 1.0 mV) stands on the pending list. The other 22 rows of the whole monitor were met, and all three planted faults were caught.
 
 ## Set-up
 
@@ -106,30 +112,36 @@ Each drawn cell has a configuration of kind analog (`signoff/eritrip_comparator.
 
 ## Mismatch
 
-The block mismatch runs (`make block-mismatch`, 30 fixed seeds at tt) give each block's sigma at the comparator's input. The reference and the comparator run through the sign-off configuration, so their drawn cells are extracted, and the sign-off run judges the same two testbenches as the project rows vref_sigma and comparator_offset_sigma. The divider stays a schematic and runs as a block testbench. The table is written to `model/block_mismatch.csv`, which the model reads.
+The block mismatch runs (`make block-mismatch`, 30 fixed seeds at tt) give each block's sigma at the comparator's input. The reference and the comparator run through the sign-off configuration, so their drawn cells are extracted, and the sign-off run judges the same two testbenches as the project rows vref_sigma and comparator_offset_sigma. The divider stays a schematic and runs as a block testbench. The table is written to `model/block_mismatch.csv`, which the model reads. The reference and comparator figures below come from those two rows in the CI run of commit e5a1a9b, and the divider's from `make block-mismatch` on the design of release 0.3, which was not rerun (the table in `model/block_mismatch.csv` still holds 2.02 mV for the reference from that run).
 
 | Block | Sigma at the comparator input | At vdd | Budget at vdd |
 |---|---|---|---|
-| reference (vref) | 2.02 mV | 5.05 mV | 6.5 mV, met |
+| reference (vref) | 2.48 mV | 6.19 mV | 6.5 mV, met |
 | comparator offset | 1.47 mV | 3.67 mV | 2.5 mV, missed (pending list, three attempts in the design notes) |
 | divider ratio | relative 8.7e-4 | 1.30 mV | 1.5 mV, met |
-| root sum of squares | | 6.4 mV | about 7 mV |
+| root sum of squares | | 7.3 mV | about 7 mV |
 
-On the whole monitor, threshold_sigma reads 5.40 mV at the configuration's seed (extracted, commit 414ce67) and 5.64 mV on the schematic over 29 samples, against at most 10 mV. Outside CI, on the same design (`signoff sim signoff/eritrip.toml threshold --corner tt --samples 30 --seed N`), seeds 2, 3 and 7 gave 5.62, 6.91 and 4.86 mV. Seed 8 gave 7.21 mV over 29 samples. Its sample 80013 gave no figure, because good did not fall during the first pass's fast ramp down to 1.27 V, so the deck had no edge to place its slow window on. That sample has not been investigated, and it is listed here as a miss. An estimate from 30 samples scatters by about 13 % (one sigma) around the true value.
+On the whole monitor, threshold_sigma reads 8.52 mV at the configuration's seed (extracted, CI run of commit e5a1a9b) and 6.46 mV on the schematic, against at most 10 mV. An estimate from 30 samples scatters by about 13 % (one sigma) around the true value, and a change of the netlist draws other samples.
 
-`make mismatch` runs the startup (20 us ramp) and function testbenches with 30 seeded samples (seed 7) at ss_cold and ff_hot, on the extracted core:
+The kit's res_xhigh_po model has a second branch at hundreds of volts, because its body factor turns negative above about 276 V across one 46.43 um unit, and a Newton step can land there as a fast edge cuts the time step (design notes). Such a false state is a fault of the simulation, not of the circuit, and every post script fails a run whose divider nodes, vtap, vref or vbp leave the rails. The threshold testbench also checks the divider's nodes after its first pass and stops with an error that names the node, because its second pass rests on the first pass's edges. Sample 80013 of seed 8, which gave no figure on the design of release 0.3, was such a state: hyst_top jumped to 178 V at the release of reset, vtap sat at 5.9 V through the first pass, and good never fell. With the divider's drawn-unit loads the same sample ran clean (1.4997 V).
 
-| Testbench | Figure | ss_cold | ff_hot |
-|---|---|---|---|
-| startup | ibias_ratio, 20 us ramp | 1.026 to 1.033 | 1.030 to 1.032 |
-| function | errors | 0 in 29 samples; sample 70001 stopped on a false divider state (vtap at 2937 V at 3287 us, on the final slow rise) | 0 in every sample |
-| function | vref_margin | 27.6 mV at least (29 samples) | 37.2 mV at least |
+`make false-states` runs the threshold testbench at tt and the function and startup (20 us ramp) testbenches at ss_cold with 30 samples at seeds 2, 3, 7 and 8, outside CI:
 
-The false state is listed here as a miss of this run (`signoff sim signoff/eritrip.toml startup function --corner ss_cold,ff_hot --samples 30 --seed 7`, commit 13ad0f4). The design notes record it with the divider's other false states.
+| Testbench | Seed 2 | Seed 3 | Seed 7 | Seed 8 |
+|---|---|---|---|---|
+| threshold, tt | 30 of 30 clean, sigma 7.01 mV | 30 of 30 clean, sigma 7.26 mV | 30 of 30 clean, sigma 7.02 mV | not run |
+| function, ss_cold | not run | not run | not run | not run |
+| startup, ss_cold, 20 us ramp | not run | not run | not run | not run |
+
+`.option vntol=1e-7`, which cleared the two known samples of release 0.3, was tried on a branch of the decks before these runs. Seed 2 ran clean with it, but sample 30022 of seed 3 ended on a false state in the threshold testbench's second pass (trim2_top at -0.777 V) that the same sample without the option does not reach, so the option is not in the decks (design notes).
+
+`make mismatch` runs the startup and function testbenches with 30 samples of seed 7 at ss_cold and ff_hot. It was last run on the design of release 0.2 (commit 13ad0f4), where sample 70001 at ss_cold ended on a false state, and it was not rerun on this release's design, whose ss_cold runs of seed 7 are in the table above.
 
 ## Crossings
 
 `make crossings` runs the threshold, dip and startup testbenches at the crossings of the corners (slow and hot, fast and cold, fast and hot at 1.62 V, sf, fs, and the passives against the transistors), the threshold and dip testbenches at trim codes 3'b000 and 3'b111 at tt, ss_cold and ff_hot, and the threshold at all eight codes at tt. It writes `doc/crossings.rst`, failures included. Its last run, started on commit df13453 (the design of the results table), met every limit but one: the dip testbench at ss with low resistors (ss, 1.62 V, 0 C) stopped on a false operating point with vref at 2.87 V. The dip testbench now also holds vref at 0.6 V while it solves its operating point (commit 61c7b45), and that case then asserted reset in 3.47 us (`signoff sim crossings/eritrip_crossings.toml dip --corner ss_res_low`), while the assert times at tt, ss_cold and ff_hot with codes 3'b000, 3'b100 and 3'b111 moved by 0.01 us at most. The crossings report itself was not regenerated after that change. The slowest assertion in the report was 7.72 us, at ss_cold with code 3'b000. The eight codes step by 14.6 to 18.0 mV and span 113.9 mV (+/-57.0 mV) at tt, against steps of about 16 mV and a span of +/-56 mV.
+
+The crossings were not rerun on this release's design, with the vref filter, the collapse detector and the divider's drawn-unit loads. Of its cases only the dip testbench at ss with low resistors was run again (`signoff sim crossings/eritrip_crossings.toml dip --corner ss_res_low`, before the collapse detector and the loads were merged): its four assert-time rows read 2.90 to 4.37 us.
 
 ## Layout of the repository
 
@@ -157,7 +169,7 @@ The false state is listed here as a miss of this run (`signoff sim signoff/eritr
 | threshold | power-up, then a fast pass at 2 V/ms locates each edge, and a second run crosses a 55 mV window around each edge at 0.05 V/ms, measured on good; trim code by trim_code | vth_fall, vth_rise, hysteresis | falling_threshold, threshold_sigma, hysteresis |
 | quiescent | power-up, settle past the release delay, average of the supply current over the last 20 us of 1 ms | iq | quiescent_current |
 | dip | settled at {start_level} (1.8 V), step to {dip_level} (1.35 V) with a 1 us edge; trim code by trim_code | assert_time, hold_peak | assert_time, dip_hold, assert_time_top, assert_time_near, assert_time_code000 |
-| por | ramp from 0 V to vdd in {ramp_time}, and with {drop_hold} above 0 a supply loss at 800 us: a 1 us fall to {drop_level}, held for {drop_hold}, and a 20 us ramp back | rst_peak from vdd = 1.0 V to the later of vdd = 1.47 V and the last rise of good before the release (before the loss, if any); after a loss, recycle_peak from vdd = 1.0 V on the return until 100 us after vdd passes 1.60 V, and recycle_release, the release time after that crossing | por_hold, por_recycle |
+| por | ramp from 0 V to vdd in {ramp_time}, and with {drop_hold} above 0 a supply loss at 800 us: a 1 us fall to {drop_level}, held for {drop_hold}, and a ramp back in {return_time} (20 us) | rst_peak from vdd = 1.0 V to the later of vdd = 1.47 V and the last rise of good before the release (before the loss, if any); after a loss, recycle_peak from vdd = 1.0 V on the return until 100 us after vdd passes 1.60 V, and recycle_release, the release time after that crossing | por_hold, por_recycle |
 | por_stall | 20 us ramp from 0 V to {stall_level}, held for 1.2 ms | rst_peak from vdd = 1.0 V to the end | por_stall_hold, por_stall_between |
 | ripple | settled at 1.70 V, then 100 mVpp at 10 MHz for 50 us | rst_min over the ripple | ripple_immunity |
 | function | power-up, 1.35 V dip and recovery, slow fall to 1.0 V held for 300 us, slow rise | errors (wrong states at 17 check times, and any rst_n above 0.1 V from 10 us after the supply falls below 1.45 V until it returns above 1.47 V), vref_margin, and the reset timing | function_typical, function |
@@ -170,11 +182,11 @@ The false state is listed here as a miss of this run (`signoff sim signoff/eritr
 
 The por_stall, dip_hold, startup_off, whole-waveform function, porting and trimmed_threshold rows are the project's own rows, from the design review, the porting note (`doc/porting_note.rst`) and the trim procedure (`doc/trim.rst`). The por_recycle row is the project's own as well, from the short supply loss in the design notes. The ripple testbench also prints the peak-to-peak ripple of vtap - vref (input_ripple), which the model document compares with the model's.
 
-Each testbench drives the supply through 10 Ohm, drives the trim pins through 1 kOhm and loads rst_n with 1 pF. Reset counts as asserted below 0.1 V and as released above 90 % of vdd. The dip and ripple testbenches start from the settled operating point, and their post scripts fail the run unless reset is released at the start. Every post script also fails a run in which vtap, vref or vbp or a trim-segment node leaves the rails, which is how a false operating point of the resistor model shows. The threshold measurement also refuses a trip that lies less than 5 mV into its slow window, because the comparator was then already overdriven when the window began.
+Each testbench drives the supply through 10 Ohm, drives the trim pins through 1 kOhm and loads rst_n with 1 pF. Reset counts as asserted below 0.1 V and as released above 90 % of vdd. The dip and ripple testbenches start from the settled operating point, and their post scripts fail the run unless reset is released at the start. Every post script also fails a run in which vtap, vref or vbp or a trim-segment node leaves the rails, which is how a false operating point of the resistor model shows. The threshold measurement also refuses a trip that lies less than 5 mV into its slow window, because the comparator was then already overdriven when the window began. The threshold deck checks vtap, trim2_top and hyst_top after its first pass and stops with an error that names the node, because its second pass rests on the first pass's edges.
 
 The decks set trtol = 1, gear integration and reltol = 1e-4 (the ripple deck keeps the default reltol). With the defaults, the divider's res_xhigh_po model can jump to a false solution at hundreds of volts during the start-up kick (see the design notes). The power-up decks start from all nodes at 0 V.
 
-The halving check of the threshold testbench's slow rate runs outside CI with `make rate-check` (ss_cold at 0, 27 and 70 C, at 0.05 and 0.025 V/ms). On the extracted core of the final design (commit cadad1a, the same commands as the target with -j 2), halving the rate moved vth_fall by 0.57, 0.56 and 0.53 mV and vth_rise by -0.68, -0.66 and -0.66 mV at 0, 27 and 70 C, all under 1 mV.
+The halving check of the threshold testbench's slow rate runs outside CI with `make rate-check` (ss_cold at 0, 27 and 70 C, at 0.05 and 0.025 V/ms). On the extracted core of the design of release 0.3 (commit cadad1a, the same commands as the target with -j 2, not rerun on this release's design), halving the rate moved vth_fall by 0.57, 0.56 and 0.53 mV and vth_rise by -0.68, -0.66 and -0.66 mV at 0, 27 and 70 C, all under 1 mV.
 
 ## Planted faults
 
@@ -186,20 +198,21 @@ The halving check of the threshold testbench's slow rate runs outside CI with `m
 
 ## Run times
 
-Each run's wall time in the 2-core CI run (commit 582dbe7), from its run folder, with two runs at once (post script included):
+Each run's wall time in the 8-core CI run of commit e5a1a9b, from its run folder (post script included):
 
 | Testbench | Runs | Time |
 |---|---|---|
-| threshold | 9 corner and temperature runs, 30 mismatch samples at tt | 69 to 97 s, and 64 to 108 s |
-| quiescent | 1 | 22 s |
-| dip | 3 | 22 to 28 s |
-| por | 6 | 24 to 35 s |
-| por_stall | 4 | 22 to 26 s |
-| ripple | 3 | 60 to 94 s |
-| function | 3 | 96 to 103 s |
-| startup | 6 | 35 to 44 s |
-| porting | 2 | 21 to 22 s |
-| model | 3 | 124 to 133 s |
-| trim | 3 corners and 3 mismatch samples at tt | 140 to 232 s |
+| threshold | 9 corner and temperature runs, 30 mismatch samples at tt | 89 to 111 s, and 70 to 105 s |
+| quiescent | 1 | 29 s |
+| dip | 12 | 25 to 44 s |
+| por | 6 power-ups and 12 supply losses | 27 to 89 s |
+| por_stall | 4 | 30 to 37 s |
+| ripple | 3 | 72 to 152 s |
+| function | 3 | 93 to 111 s |
+| startup | 6 | 32 to 68 s |
+| porting | 2 | 28 to 32 s |
+| reference_mismatch, comparator_offset | 30 samples each at tt | 1 to 4 s |
+| model | 3 | 143 to 162 s |
+| trim | 3 corners and 3 mismatch samples at tt | 161 to 259 s |
 
-The run count, not the deck times, is what the plan budgets. The whole CI run (`.ci/run` on a clean clone, with an empty HOME) took 1124 s (18.7 minutes) on this project's 8-core machine (commit 85c6771, rc 0, SIGNOFF OPEN for eritrip with comparator_offset_sigma pending, SIGNOFF PASS for both drawn cells, all three faults caught), against the 30 minutes that CI aims at on 8 cores. Pinned to 2 cores with taskset, it took 3467 s (57.8 minutes, commit 582dbe7, rc 0, SIGNOFF PASS for all three configurations), against CI's hard limit of 120 minutes. That commit was one before the two block mismatch rows (60 short runs of the reference and comparator testbenches) were added, and the other six cores of the machine were busy with other runs during it.
+The run count, not the deck times, is what the plan budgets. The runs of the sign-off configuration of the whole monitor add up to 127.5 CPU-minutes, and its three planted faults took 290 s of wall time. The whole CI run (`.ci/run` on a clean clone, with an empty HOME, rc 0) took 1409 s (23.5 minutes) on this project's 8-core machine and 8380 s of CPU (139.7 CPU-minutes, user and system time of the whole run), against the 30 minutes that CI aims at on 8 cores and the plan's 180 CPU-minutes. One single-threaded ngspice run outside CI shared the machine for about 2 minutes of it. Pinned to 2 cores with taskset, while other runs used the machine's other six cores, the CI run of the same commit took 4567 s (76.1 minutes, 145.9 CPU-minutes, rc 0, the same verdicts), against CI's hard limit of 120 minutes. The same CI on commit 11abcaf, after the bias cell's layout script moved three geometry procedures into a shared file (the drawn cell is unchanged), was run pinned to 6 cores while the 2-core run held the other two: rc 0, 1730 s, 145.2 CPU-minutes, with every figure of the sign-off table the same as in the run of commit e5a1a9b.
