@@ -115,7 +115,7 @@ Review of the first release
      - binding
      - threshold_sigma read 10.22 mV at the configuration's seed and 8.0 to 10.9 mV over four seeds, so the design sat on its limit. The comparator's offset came mostly from its NMOS mirror at W = 1.2 um, L = 8 um, and vref gave 3.1 mV at the tap.
      - M3 M4 grown to W = 2.85 um, L = 19 um at the same W/L. The PTAT core, its mirror and the copies doubled in width with the core current doubled at the same density, and then the bias core doubled again at the same densities, with Rb as two parallel strings, for the reference's budget (design notes). The divider on 1.41 um main units with 5.73 um segment units.
-     - The block mismatch rows in the CI run of commit e5a1a9b (30 seeds at tt, drawn cells extracted): vref_sigma 2.48 mV at the tap against its budget of 2.6 mV (met, 2.02 mV on the design of release 0.3, whose netlist drew other samples), comparator_offset_sigma 1.47 mV against 1.0 mV (missed, pending with three recorded attempts), and the divider ratio from make block-mismatch, relative 8.7e-4, 1.30 mV at vdd against 1.5 mV (met). threshold_sigma: 8.52 mV at the configuration's seed (extracted, met), 6.46 mV over 30 samples on the schematic, and outside CI (make false-states) 7.01 mV, 7.26 mV and 7.02 mV over 30 samples at seeds 2, 3 and 7 at seeds 2, 3, 7 and 8. Seed 8's sample 80013, which gave no figure on the design of release 0.3, was a false state of the resistor model (V4).
+     - The block mismatch rows in the CI run of commit e5a1a9b (30 seeds at tt, drawn cells extracted): vref_sigma 2.48 mV at the tap against its budget of 2.6 mV (met, 2.02 mV on the design of release 0.3, whose netlist drew other samples), comparator_offset_sigma 1.47 mV against 1.0 mV (missed, pending with three recorded attempts), and the divider ratio from make block-mismatch, relative 8.7e-4, 1.30 mV at vdd against 1.5 mV (met). threshold_sigma: 8.52 mV at the configuration's seed (extracted, met), 6.46 mV over 30 samples on the schematic, and outside CI (make false-states) 7.01 mV, 7.26 mV, 7.02 mV and 6.94 mV over 30 samples at seeds 2, 3, 7 and 8 at seeds 2, 3, 7 and 8. Seed 8's sample 80013, which gave no figure on the design of release 0.3, was a false state of the resistor model (V4).
    * - T2
      - serious
      - bias_startup read 1.095 at tt on the 20 us ramp, and 30 mismatch samples at ss_cold reached 1.1004, over the locked 1.1.
@@ -135,7 +135,7 @@ Review of the first release
      - serious
      - Threshold at tt, seed 8, sample 80004, and start-up at ss_cold, seed 7, sample 70016, ended with hyst_top and trim2_top held at -0.4 to -1 V.
      - Both samples reproduced in the sign-off runs' compatibility mode. The release of reset kicked hyst_top, and Newton stepped onto a far branch of the short hysteresis units' voltage coefficient (design notes). The divider now uses 1.41 um units.
-     - Both samples rerun with only the divider changed: every divider node within 11 mV of the rails. The wider divider only moved the branch, and later runs met it again at the release of reset and in one operating point. The hysteresis switch's gate is now slowed to about 0.1 us and the segment units are 5.73 um wide, and the dip testbench holds the divider's nodes near their levels while it solves its operating point, which cleared every case found until then (design notes). The false states are numerical, so the rail checks of every post script stay, the threshold testbench checks the divider after its first pass (V4), and a CI run that meets one fails. On the design of release 0.2, make mismatch at ss_cold found one false state in 30 function samples twice (samples 70011 and 70001), and the schematic sign-off run stopped twice with 'timestep too small' at the trim switch. On this release's design (make false-states, without vntol): 3 of the 12 sets of 30 samples ran, with no false state. Not run, for lack of time: the threshold testbench at tt at seed 8, function testbench at ss_cold at seeds 2, 3, 7 and 8 and startup testbench at ss_cold at seeds 2, 3, 7 and 8 (README).
+     - Both samples rerun with only the divider changed: every divider node within 11 mV of the rails. The wider divider only moved the branch, and later runs met it again at the release of reset and in one operating point. The hysteresis switch's gate is now slowed to about 0.1 us and the segment units are 5.73 um wide, and the dip testbench holds the divider's nodes near their levels while it solves its operating point, which cleared every case found until then (design notes). The false states are numerical, so the rail checks of every post script stay, the threshold testbench checks the divider after its first pass (V4), and a CI run that meets one fails. On the design of release 0.2, make mismatch at ss_cold found one false state in 30 function samples twice (samples 70011 and 70001), and the schematic sign-off run stopped twice with 'timestep too small' at the trim switch. On this release's design (make false-states, without vntol): 8 of the 12 sets of 30 samples ran, with no false state. Not run, for lack of time: the startup testbench at ss_cold at seeds 2, 3, 7 and 8 (README).
    * - T6
      - minor
      - startup_off printed femtoamperes in nA at ss_cold, which signoff reads as a missing unit prefix.
@@ -206,7 +206,7 @@ Review of releases 0.2 and 0.3
      - serious
      - The two unexplained mismatch samples (threshold at tt, sample 80013 of seed 8, and function at ss_cold, sample 70001 of seed 7) are false states of the res_xhigh_po model, whose body factor turns negative above about 276 V across one 46.43 um unit. The threshold deck's alterparam voided the run before any rail check, so the false state showed only as a lost edge.
      - The threshold testbench checks vtap, trim2_top and hyst_top after its first pass and stops with an error that names the node, its extreme and its time, so a false state fails the run. vntol = 1e-7 was tried as a cure and is not adopted, because it moved a false state to another sample (design notes).
-     - The check, shown on sample 80013 with the divider's earlier 2 fF loads: the run stops after its first pass with hyst_top at 178.1 V (315.7 us), trim2_top at 12.04 V and vtap at 5.92 V, and prints no figure. With vntol = 1e-7 (make false-states on a branch of the decks), seed 2 ran clean in the threshold, function and startup testbenches, and sample 30022 of seed 3 ended on a false state (trim2_top at -0.777 V), which the same sample without vntol does not reach. Without vntol, on this release's design: 3 of the 12 sets of 30 samples ran, with no false state. Not run, for lack of time: the threshold testbench at tt at seed 8, function testbench at ss_cold at seeds 2, 3, 7 and 8 and startup testbench at ss_cold at seeds 2, 3, 7 and 8 (README).
+     - The check, shown on sample 80013 with the divider's earlier 2 fF loads: the run stops after its first pass with hyst_top at 178.1 V (315.7 us), trim2_top at 12.04 V and vtap at 5.92 V, and prints no figure. With vntol = 1e-7 (make false-states on a branch of the decks), seed 2 ran clean in the threshold, function and startup testbenches, and sample 30022 of seed 3 ended on a false state (trim2_top at -0.777 V), which the same sample without vntol does not reach. Without vntol, on this release's design: 8 of the 12 sets of 30 samples ran, with no false state. Not run, for lack of time: the startup testbench at ss_cold at seeds 2, 3, 7 and 8 (README).
    * - V5
      - serious
      - model_agreement's 8 mV is twelve times the 0.52 to 0.71 mV achieved, so dropping or flipping vos and vlag, or dropping s, passes. The model reads 0.5 to 0.76 mV low at every code for a reason not traced, and the divider's ratio and the threshold bench's rate are typed in.

@@ -123,14 +123,14 @@ The block mismatch runs (`make block-mismatch`, 30 fixed seeds at tt) give each 
 
 On the whole monitor, threshold_sigma reads 8.52 mV at the configuration's seed (extracted, CI run of commit e5a1a9b) and 6.46 mV on the schematic, against at most 10 mV. An estimate from 30 samples scatters by about 13 % (one sigma) around the true value, and a change of the netlist draws other samples.
 
-The kit's res_xhigh_po model has a second branch at hundreds of volts, because its body factor turns negative above about 276 V across one 46.43 um unit, and a Newton step can land there as a fast edge cuts the time step (design notes). Such a false state is a fault of the simulation, not of the circuit, and every post script fails a run whose divider nodes, vtap, vref or vbp leave the rails. The threshold testbench also checks the divider's nodes after its first pass and stops with an error that names the node, because its second pass rests on the first pass's edges. Sample 80013 of seed 8, which gave no figure on the design of release 0.3, was such a state: hyst_top jumped to 178 V at the release of reset, vtap sat at 5.9 V through the first pass, and good never fell. With the divider's drawn-unit loads the same sample ran clean (1.4997 V).
+The kit's res_xhigh_po model has a second branch at hundreds of volts, because its body factor turns negative above about 276 V across one 46.43 um unit, and a Newton step can land there as a fast edge cuts the time step (design notes). Such a false state is a fault of the simulation, not of the circuit, and every post script fails a run whose divider nodes, vtap, vref or vbp leave the rails. The threshold testbench also checks the divider's nodes after its first pass and stops with an error that names the node, because its second pass rests on the first pass's edges. Sample 80013 of seed 8, which gave no figure on the design of release 0.3, was such a state: hyst_top jumped to 178 V at the release of reset, vtap sat at 5.9 V through the first pass, and good never fell. With the divider's drawn-unit loads the same sample ran clean (1.4997 V), and on this release's design it reads 1.5010 V (make false-states).
 
 `make false-states` runs the threshold testbench at tt and the function and startup (20 us ramp) testbenches at ss_cold with 30 samples at seeds 2, 3, 7 and 8, outside CI:
 
 | Testbench | Seed 2 | Seed 3 | Seed 7 | Seed 8 |
 |---|---|---|---|---|
-| threshold, tt | 30 of 30 clean, sigma 7.01 mV | 30 of 30 clean, sigma 7.26 mV | 30 of 30 clean, sigma 7.02 mV | not run |
-| function, ss_cold | not run | not run | not run | not run |
+| threshold, tt | 30 of 30 clean, sigma 7.01 mV | 30 of 30 clean, sigma 7.26 mV | 30 of 30 clean, sigma 7.02 mV | 30 of 30 clean, sigma 6.94 mV |
+| function, ss_cold | 30 of 30 clean, 0 errors, vref_margin 24.4 mV at least | 30 of 30 clean, 0 errors, vref_margin 24.5 mV at least | 30 of 30 clean, 0 errors, vref_margin 26.4 mV at least | 30 of 30 clean, 0 errors, vref_margin 26.9 mV at least |
 | startup, ss_cold, 20 us ramp | not run | not run | not run | not run |
 
 `.option vntol=1e-7`, which cleared the two known samples of release 0.3, was tried on a branch of the decks before these runs. Seed 2 ran clean with it, but sample 30022 of seed 3 ended on a false state in the threshold testbench's second pass (trim2_top at -0.777 V) that the same sample without the option does not reach, so the option is not in the decks (design notes).
