@@ -135,7 +135,7 @@ Review of the first release
      - serious
      - Threshold at tt, seed 8, sample 80004, and start-up at ss_cold, seed 7, sample 70016, ended with hyst_top and trim2_top held at -0.4 to -1 V.
      - Both samples reproduced in the sign-off runs' compatibility mode. The release of reset kicked hyst_top, and Newton stepped onto a far branch of the short hysteresis units' voltage coefficient (design notes). The divider now uses 1.41 um units.
-     - Both samples rerun with only the divider changed: every divider node within 11 mV of the rails. The wider divider only moved the branch, and later runs met it again at the release of reset and in one operating point. The hysteresis switch's gate is now slowed to about 0.1 us and the segment units are 5.73 um wide, and the dip testbench holds the divider's nodes near their levels while it solves its operating point, which cleared every case found until then (design notes). The false states are numerical, so the rail checks of every post script stay, the threshold testbench checks the divider after its first pass (V4), and a CI run that meets one fails. On the design of release 0.2, make mismatch at ss_cold found one false state in 30 function samples twice (samples 70011 and 70001), and the schematic sign-off run stopped twice with 'timestep too small' at the trim switch. On this release's design (make false-states, without vntol): 8 of the 12 sets of 30 samples ran, with no false state. Not run, for lack of time: the startup testbench at ss_cold at seeds 2, 3, 7 and 8 (README).
+     - Both samples rerun with only the divider changed: every divider node within 11 mV of the rails. The wider divider only moved the branch, and later runs met it again at the release of reset and in one operating point. The hysteresis switch's gate is now slowed to about 0.1 us and the segment units are 5.73 um wide, and the dip testbench holds the divider's nodes near their levels while it solves its operating point, which cleared every case found until then (design notes). The false states are numerical, so the rail checks of every post script stay, the threshold testbench checks the divider after its first pass (V4), and a CI run that meets one fails. On the design of release 0.2, make mismatch at ss_cold found one false state in 30 function samples twice (samples 70011 and 70001), and the schematic sign-off run stopped twice with 'timestep too small' at the trim switch. On this release's design (make false-states, without vntol): 12 of the 12 sets of 30 samples ran, with no false state (README).
    * - T6
      - minor
      - startup_off printed femtoamperes in nA at ss_cold, which signoff reads as a missing unit prefix.
@@ -206,7 +206,7 @@ Review of releases 0.2 and 0.3
      - serious
      - The two unexplained mismatch samples (threshold at tt, sample 80013 of seed 8, and function at ss_cold, sample 70001 of seed 7) are false states of the res_xhigh_po model, whose body factor turns negative above about 276 V across one 46.43 um unit. The threshold deck's alterparam voided the run before any rail check, so the false state showed only as a lost edge.
      - The threshold testbench checks vtap, trim2_top and hyst_top after its first pass and stops with an error that names the node, its extreme and its time, so a false state fails the run. vntol = 1e-7 was tried as a cure and is not adopted, because it moved a false state to another sample (design notes).
-     - The check, shown on sample 80013 with the divider's earlier 2 fF loads: the run stops after its first pass with hyst_top at 178.1 V (315.7 us), trim2_top at 12.04 V and vtap at 5.92 V, and prints no figure. With vntol = 1e-7 (make false-states on a branch of the decks), seed 2 ran clean in the threshold, function and startup testbenches, and sample 30022 of seed 3 ended on a false state (trim2_top at -0.777 V), which the same sample without vntol does not reach. Without vntol, on this release's design: 8 of the 12 sets of 30 samples ran, with no false state. Not run, for lack of time: the startup testbench at ss_cold at seeds 2, 3, 7 and 8 (README).
+     - The check, shown on sample 80013 with the divider's earlier 2 fF loads: the run stops after its first pass with hyst_top at 178.1 V (315.7 us), trim2_top at 12.04 V and vtap at 5.92 V, and prints no figure. With vntol = 1e-7 (make false-states on a branch of the decks), seed 2 ran clean in the threshold, function and startup testbenches, and sample 30022 of seed 3 ended on a false state (trim2_top at -0.777 V), which the same sample without vntol does not reach. Without vntol, on this release's design: 12 of the 12 sets of 30 samples ran, with no false state (README).
    * - V5
      - serious
      - model_agreement's 8 mV is twelve times the 0.52 to 0.71 mV achieved, so dropping or flipping vos and vlag, or dropping s, passes. The model reads 0.5 to 0.76 mV low at every code for a reason not traced, and the divider's ratio and the threshold bench's rate are typed in.

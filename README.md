@@ -131,7 +131,7 @@ The kit's res_xhigh_po model has a second branch at hundreds of volts, because i
 |---|---|---|---|---|
 | threshold, tt | 30 of 30 clean, sigma 7.01 mV | 30 of 30 clean, sigma 7.26 mV | 30 of 30 clean, sigma 7.02 mV | 30 of 30 clean, sigma 6.94 mV |
 | function, ss_cold | 30 of 30 clean, 0 errors, vref_margin 24.4 mV at least | 30 of 30 clean, 0 errors, vref_margin 24.5 mV at least | 30 of 30 clean, 0 errors, vref_margin 26.4 mV at least | 30 of 30 clean, 0 errors, vref_margin 26.9 mV at least |
-| startup, ss_cold, 20 us ramp | not run | not run | not run | not run |
+| startup, ss_cold, 20 us ramp | 30 of 30 clean, ibias_ratio 1.028 to 1.032 | 30 of 30 clean, ibias_ratio 1.027 to 1.032 | 30 of 30 clean, ibias_ratio 1.028 to 1.033 | 30 of 30 clean, ibias_ratio 1.028 to 1.032 |
 
 `.option vntol=1e-7`, which cleared the two known samples of release 0.3, was tried on a branch of the decks before these runs. Seed 2 ran clean with it, but sample 30022 of seed 3 ended on a false state in the threshold testbench's second pass (trim2_top at -0.777 V) that the same sample without the option does not reach, so the option is not in the decks (design notes).
 
