@@ -296,7 +296,7 @@ vntol = 1e-7 cleared the two known false samples, and it costs time. The same ru
 vntol did not clear the false states
 ------------------------------------
 
-Every testbench was given vntol = 1e-7 on a branch of the decks, and the runs of `make false-states` were started on it (30 samples a seed: threshold at tt, function and startup with the 20 us ramp at ss_cold). Seed 2 ran clean in all three testbenches (threshold_sigma 7.01 mV, function 0 errors with vref_margin at least 24.4 mV, bias_startup 1.028 to 1.032). In seed 3, sample 30022 of the threshold testbench ended its second pass with trim2_top at -0.777 V, and the post script failed the run on the rail check. The same sample without vntol ran clean (vth_fall 1.5062 V, plain ngspice on the run's own deck). vntol therefore moves the false states to other samples rather than curing them, so it is not set in the decks, and the rest of its runs were stopped. The rail checks of every post script and the threshold testbench's check after its first pass stay the guard.
+Every testbench was given vntol = 1e-7 on a branch of the decks, and the runs of `make false-states` were started on it (30 samples a seed: threshold at tt, function and startup with the 20 us ramp at ss_cold). Seed 2 ran clean in all three testbenches (threshold_sigma 7.01 mV, function 0 errors with vref_margin at least 24.4 mV, bias_startup 1.028 to 1.032). In seed 3, sample 30022 of the threshold testbench ended its second pass with trim2_top at -0.777 V, and the post script failed the run on the rail check. The same sample without vntol ran clean (vth_fall 1.5062 V, plain ngspice on the run's own deck). vntol therefore moves the false states to other samples rather than curing them, so it is not set in the decks, and the rest of its runs were stopped. The rail checks of every post script and the threshold testbench's check after its first pass stay the guard. Without vntol, on this release's final design (commit 11abcaf), `make false-states` ran all twelve sets of 30 samples without a false state, sample 30022 and the earlier 80013 and 70001 included (README).
 
 Fast return after a power loss
 ------------------------------
