@@ -65,12 +65,9 @@ SWEEPS = [
           ["vth_fall", "vth_rise", "hysteresis"], samples=False, fixed={"temp": "27"}),
     Sweep("quiescent_vdd", "quiescent", CORNERS, ("vdd", VDD_STEPS), ["iq"]),
     # hold the code at 3'b100, or the dip testbench also runs its code 3'b000 row at every point
-    Sweep("dip_from_1v62", "dip", CORNERS, ("dip_level", DIP_LEVELS), ["assert_time", "hold_peak"],
-          fixed={"start_level": "1.62", "trim_code": "4"}),
-    Sweep("dip_from_1v80", "dip", CORNERS, ("dip_level", DIP_LEVELS), ["assert_time", "hold_peak"],
-          fixed={"start_level": "1.80", "trim_code": "4"}),
-    Sweep("dip_from_1v98", "dip", CORNERS, ("dip_level", DIP_LEVELS), ["assert_time", "hold_peak"],
-          fixed={"start_level": "1.98", "trim_code": "4"}),
+    *(Sweep(f"dip_from_{start.replace('.', 'v')}", "dip", CORNERS, ("dip_level", DIP_LEVELS),
+            ["assert_time", "hold_peak"], fixed={"start_level": start, "trim_code": "4"})
+      for start in ("1.62", "1.80", "1.98")),
     Sweep("model", "model", CORNERS, source="model"),
 ]
 
